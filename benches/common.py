@@ -1,0 +1,246 @@
+"""Deck assembly and ngspice runs for the command benches."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+COSIM = ROOT / "build" / "cosim" / "banlag_ctrl.so"
+TOP = ROOT / "spice" / "banlag_top.spice"
+
+# Clock to output of sky130_fd_sc_hd__dfxtp_1 at 3.4 fF, rise and fall in ns,
+# from the kit's Liberty at each corner (tt_025C_1v80, ss_100C_1v60,
+# ss_n40C_1v60, ff_n40C_1v95). They stand in until the routed controller exists.
+CLOCK_TO_Q = {
+    "tt": (0.291, 0.281),
+    "ss_hot": (0.615, 0.560),
+    "ss_cold": (0.664, 0.567),
+    "ff_cold": (0.183, 0.182),
+}
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or printed something unexpected."""
+
+
+class Corner:
+    """The corner that signoff asks for, from its environment."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                     "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not os.environ.get(name)]
+        if missing:
+            raise BenchError("run this bench through signoff: " + ", ".join(missing) + " unset")
+        self.name = os.environ["SIGNOFF_CORNER"]
+        if self.name not in CLOCK_TO_Q:
+            raise BenchError(f"no controller delay is known for corner {self.name}")
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.vddd = float(os.environ.get("SIGNOFF_VDDD", self.vdd))
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+
+
+def kit_cells():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is unset")
+    path = Path(pdk) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise BenchError(f"missing kit cells {path}")
+    return path
+
+
+def controller_models(corner):
+    """Bridges and the cosimulated controller, with the corner's clock to output."""
+    if not COSIM.is_file():
+        raise BenchError(f"missing {COSIM}: run make ctrl first")
+    rise, fall = CLOCK_TO_Q[corner.name]
+    half = corner.vddd / 2
+    return "\n".join([
+        f".model banlag_ctrl_in adc_bridge(in_low={half} in_high={half} rise_delay=1e-12 fall_delay=1e-12)",
+        f'.model banlag_ctrl_sim d_cosim simulation="{COSIM}" delay=1e-12',
+        f".model banlag_ctrl_q d_buffer(rise_delay={rise}e-9 fall_delay={fall}e-9 input_load=1e-15)",
+        f".model banlag_ctrl_out dac_bridge(out_low=0 out_high={corner.vddd} t_rise=60e-12 t_fall=60e-12 input_load=1e-15)",
+    ])
+
+
+def deck_head(corner, title):
+    return "\n".join([
+        f"* {title}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {kit_cells()}",
+        f".include {TOP}",
+        controller_models(corner),
+        "",
+    ])
+
+
+def run_decks(decks, jobs):
+    """Run each (path, text) deck with ngspice in its own folder, `jobs` at once.
+
+    Returns the logs in order. A run that exits non-zero, or whose log shows an
+    error, raises.
+    """
+    for path, text in decks:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        (path.parent / ".spiceinit").write_text(
+            "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
+
+    def one(path):
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent,
+                                capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (path.parent / (path.stem + ".log")).write_text(log)
+        if result.returncode != 0:
+            raise BenchError(f"ngspice failed on {path}: exit {result.returncode}\n{log[-2000:]}")
+        for pattern in (r"^Error", r"simulation interrupted", r"Timestep too small",
+                        r"could not find a valid modelname"):
+            if re.search(pattern, log, re.M | re.I):
+                raise BenchError(f"ngspice reported an error on {path}:\n{log[-2000:]}")
+        return log
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return list(pool.map(one, [path for path, _ in decks]))
+
+
+def printed(log, name):
+    """The last value printed as `name = number` in a log."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
+    if not found:
+        raise BenchError(f"{name} was not printed")
+    return float(found[-1])
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def jobs_from_environment(default):
+    text = os.environ.get("BANLAG_JOBS")
+    return int(text) if text else default
+
+
+def fail(message):
+    print(f"bench error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+# TOP-LEVEL STIMULUS
+
+CLOCK_PERIOD = 0.5e-9
+LOGIC_EDGE = 100e-12
+TONE_FREQUENCY = 1e9
+TONE_PEAK = 0.0632            # -20 dBm available from 50 ohm
+MARKER_PERIOD = 8e-9
+MARKER_START = 2e-9
+
+PIN_ORDER = (
+    ["RFIN", "CLKP", "CLKN", "OUTP", "OUTN", "IREF"]
+    + [f"CODE{bit}" for bit in range(10)]
+    + ["LOAD", "GAIN0", "GAIN1", "RSTN"]
+    + [f"TRIM_IN{bit}" for bit in range(7)]
+    + ["TRIM_USE"]
+    + [f"TRIM_OUT{bit}" for bit in range(7)]
+    + ["CAL_DONE", "CAL_FAIL", "ERR", "VDDA", "VDDD", "VSS"]
+)
+
+
+class LogicPin:
+    """A logic input driven through 50 ohm with 100 ps edges."""
+
+    def __init__(self, name, initial):
+        self.name = name
+        self.events = [(0.0, initial)]
+
+    def set(self, time, level):
+        if time <= self.events[-1][0]:
+            raise BenchError(f"{self.name}: events out of order at {time}")
+        if level != self.events[-1][1]:
+            self.events.append((time, level))
+
+    def source(self, vddd):
+        points = []
+        for time, level in self.events:
+            value = vddd if level else 0.0
+            if not points:
+                points.append((0.0, value))
+                continue
+            points.append((time, points[-1][1]))
+            points.append((time + LOGIC_EDGE, value))
+        text = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+        return (f"vpin_{self.name.lower()} pin_{self.name.lower()} 0 pwl({text})\n"
+                f"rpin_{self.name.lower()} pin_{self.name.lower()} {self.name} 50")
+
+
+class Stimulus:
+    """Pins of the IP and their drive, written as bench sources."""
+
+    def __init__(self, corner, tone=True):
+        self.corner = corner
+        self.tone = tone
+        self.pins = {name: LogicPin(name, 0) for name in
+                     [f"CODE{bit}" for bit in range(10)] + ["LOAD", "GAIN0", "GAIN1", "RSTN"]
+                     + [f"TRIM_IN{bit}" for bit in range(7)] + ["TRIM_USE"]}
+        for name in ("GAIN0", "GAIN1"):
+            self.pins[name].events = [(0.0, 1)]
+
+    def set_bus(self, prefix, width, value, time):
+        for bit in range(width):
+            self.pins[f"{prefix}{bit}"].set(time, (value >> bit) & 1)
+
+    def load(self, code, time, width=8e-9):
+        """A load strobe with CODE held from before LOAD until 16 ns after it falls."""
+        self.set_bus("CODE", 10, code, time - 1e-9)
+        self.pins["LOAD"].set(time, 1)
+        self.pins["LOAD"].set(time + width, 0)
+
+    def text(self):
+        corner = self.corner
+        lines = [
+            "* SUPPLIES",
+            f"vdda VDDA 0 {corner.vdd}",
+            f"vddd VDDD 0 {corner.vddd}",
+            "vss VSS 0 0",
+            "iref VDDA IREF 20u",
+            "",
+            "* CLOCK, 2 GHz differential from 50 ohm, 40 ps edges",
+            "vclkp clkp_src 0 pulse(0.7 1.1 0 40p 40p 210p 500p)",
+            "vclkn clkn_src 0 pulse(1.1 0.7 0 40p 40p 210p 500p)",
+            "rclkp clkp_src CLKP 50",
+            "rclkn clkn_src CLKN 50",
+            "",
+        ]
+        if self.tone:
+            lines += [
+                "* TONE, -20 dBm at 1.0 GHz from 50 ohm, one-period dip every 8 ns",
+                f"vmarker marker 0 pulse(0 1 {MARKER_START} 1p 1p {1 / TONE_FREQUENCY - 2e-12} {MARKER_PERIOD})",
+                f"brf rf_src 0 v = 1.1 + {TONE_PEAK}*(1 - 0.5*v(marker))*sin(2*pi*{TONE_FREQUENCY}*time)",
+            ]
+        else:
+            lines += ["* QUIET INPUT", "vrf rf_src 0 1.1"]
+        lines += [
+            "rrf rf_src RFIN 50",
+            "",
+            "* OUTPUT LOADS",
+            "rloadp OUTP VDDA 200",
+            "cloadp OUTP VDDA 0.3p",
+            "rloadn OUTN VDDA 200",
+            "cloadn OUTN VDDA 0.3p",
+            "",
+            "* LOGIC PINS",
+        ]
+        lines += [pin.source(corner.vddd) for pin in self.pins.values()]
+        lines += [f"rout_{name.lower()} {name} 0 1meg" for name in
+                  [f"TRIM_OUT{bit}" for bit in range(7)] + ["CAL_DONE", "CAL_FAIL", "ERR"]]
+        lines += ["", "* DEVICE UNDER TEST", "xdut " + " ".join(PIN_ORDER) + " banlag_top", ""]
+        return "\n".join(lines)

@@ -1,0 +1,151 @@
+"""Whole circuit with its controller: every valid coarse code in four groups.
+
+The trim search runs first on the calibration path (the timing bench's search
+deck), unless BANLAG_TRIM_FILE names a stored trim. Each group then restarts
+on K = 0, 1, 2 or 3 and steps by +4 without a restart up to K = 27, each in its
+own ngspice run. Delay is the phase delay of the 1.0 GHz component with the
+whole periods from the envelope marker. BANLAG_FINE sets F (default 0) and
+BANLAG_MARK marks one coarse code in the table.
+"""
+
+import os
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches import common, search  # noqa: E402
+from measure import tone, waves  # noqa: E402
+
+K_MAX = 27
+GROUPS = 4
+STEP_INTERVAL = 14e-9         # load to load within a group
+FIRST_LOAD = 14e-9
+FIRST_DWELL = 50e-9           # first load to the first step: reset, restart and a window
+HOLD_SETTLE = 4e-9            # hold toggle to a clean new code
+HOLD_LEAD = 1e-9              # the old code holds this long after a toggle
+RESTART_SETTLE = 3e-9         # start marker to a clean first code
+CONTROLLER_POWER_MW = 0.5     # budget; d_cosim does not simulate the controller's power
+SAVED = ["rfin", "outp", "outn", "xdut.xclock.hold", "xdut.xclock.start", "vdda#branch", "vddd#branch"]
+NAMES = ["rfin", "outp", "outn", "hold", "start", "idda", "iddd"]
+
+
+def group_codes(group):
+    return list(range(group, K_MAX + 1, 4))
+
+
+def group_deck(corner, group, trim, fine, folder):
+    codes = group_codes(group)
+    stimulus = common.Stimulus(corner)
+    stimulus.set_bus("TRIM_IN", 7, trim, 0.5e-9)
+    stimulus.pins["TRIM_USE"].set(0.5e-9, 1)
+    stimulus.pins["RSTN"].set(2e-9, 1)
+    load_times = []
+    for index, coarse in enumerate(codes):
+        time = FIRST_LOAD + (FIRST_DWELL + (index - 1) * STEP_INTERVAL if index else 0.0)
+        stimulus.load((coarse << 5) | fine, time)
+        load_times.append(time)
+    stop = load_times[-1] + 30e-9
+    text = common.deck_head(corner, f"whole circuit, group {group}") + stimulus.text() + f"""
+.control
+set num_threads=1
+save {' '.join(SAVED)}
+tran 2p {stop:.6e} 0 5p
+wrdata waves.txt {' '.join(SAVED)}
+.endc
+.end
+"""
+    return folder / f"group{group}" / "whole.sp", text, codes
+
+
+def windows(time, hold, start, vddd, stop):
+    """Code windows from the controller's hold toggles and the last start marker."""
+    level = vddd / 2
+    toggles = np.sort(np.concatenate([
+        measure_edges(time, hold, level, True), measure_edges(time, hold, level, False)]))
+    starts = measure_edges(time, start, level, True)
+    if starts.size == 0:
+        raise common.BenchError("the release side never started")
+    first = starts[starts < (toggles[0] if toggles.size else stop)]
+    if first.size == 0:
+        raise common.BenchError("no start marker before the first step")
+    bounds = [first[-1] + RESTART_SETTLE] + [t + HOLD_SETTLE for t in toggles]
+    ends = [t + HOLD_LEAD for t in toggles] + [stop]
+    return list(zip(bounds, ends))
+
+
+def measure_edges(time, values, level, rising):
+    from measure import edges
+    return edges.crossings(time, values, level, rising)
+
+
+def main():
+    corner = common.Corner()
+    jobs = common.jobs_from_environment(GROUPS)
+    fine = int(os.environ.get("BANLAG_FINE", "0"))
+    mark = os.environ.get("BANLAG_MARK")
+    started = clock.process_time()
+
+    trim_file = os.environ.get("BANLAG_TRIM_FILE")
+    if trim_file:
+        trim = int(Path(trim_file).read_text().split()[0])
+        print(f"trim loaded from {trim_file}: {trim}")
+    else:
+        trim, failed = search.run_search(corner, corner.folder / "search")
+        print(f"trim_code = {trim}")
+        print(f"cal_fail = {failed}")
+
+    decks = []
+    plans = []
+    for group in range(GROUPS):
+        path, text, codes = group_deck(corner, group, trim, fine, corner.folder)
+        decks.append((path, text))
+        plans.append((path, codes))
+    common.run_decks(decks, jobs)
+
+    rows = []
+    power = None
+    for path, codes in plans:
+        time, data = waves.read_wrdata(path.parent / "waves.txt", NAMES)
+        vout = data["outp"] - data["outn"]
+        spans = windows(time, data["hold"], data["start"], corner.vddd, time[-1])
+        if len(spans) != len(codes):
+            raise common.BenchError(f"{path}: {len(spans)} code windows for {len(codes)} codes")
+        input_dip = common.MARKER_START + 0.5 / common.TONE_FREQUENCY
+        for coarse, span in zip(codes, spans):
+            delay, gain = tone.code_delay(time, data["rfin"], vout, common.TONE_FREQUENCY, span,
+                                          input_dip, common.MARKER_PERIOD)
+            rows.append((coarse, delay, gain))
+        if power is None:
+            start, stop = spans[0]
+            inside = (time >= start) & (time <= stop)
+            supply = -(data["idda"] * corner.vdd + data["iddd"] * corner.vddd)
+            power = np.trapezoid(supply[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+    rows.sort()
+    print(f"{'K':>3} {'delay_ns':>10} {'gain_db':>8}")
+    for coarse, delay, gain in rows:
+        flag = "  <- code asked for" if mark is not None and int(mark) == coarse else ""
+        print(f"{coarse:3d} {delay * 1e9:10.4f} {gain:8.3f}{flag}")
+
+    coarse_codes = [row[0] for row in rows]
+    delays = [row[1] for row in rows]
+    gains = [row[2] for row in rows]
+    error = tone.line_error(coarse_codes, delays, 250e-12)
+    print(f"delay_min_ns = {min(delays) * 1e9:.4f}")
+    print(f"delay_max_ns = {max(delays) * 1e9:.4f}")
+    print(f"delay_error_ps = {error * 1e12:.3f}")
+    print(f"gain_pp_db = {tone.peak_to_peak(gains):.4f}")
+    print(f"power_transistors_mw = {power * 1e3:.3f}")
+    print(f"power_mw = {power * 1e3 + CONTROLLER_POWER_MW:.3f}")
+    print(f"cpu_s = {clock.process_time() - started + common.child_cpu_seconds():.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (common.BenchError, tone.MeasureError, waves.WaveError, OSError, ValueError) as error:
+        common.fail(str(error))

@@ -1,0 +1,94 @@
+Design review findings
+======================
+
+The plan was reviewed before any design work by reviewers who had no part in
+it. Each finding below was a failing case worked by hand at the worst corner.
+We keep the case, how bad it was, what changed, and the run that now covers it.
+Runs marked *with its part* arrive together with the part they test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - K = 1, F = 0 with the release clock always taken from CK. Both dividers
+       enter phases 0 and 2 only on rising edges, so every odd code came out one
+       slot late and the shortest delay missed its row.
+     - Blocks the product
+     - Each fine delay line has its own selector, loaded alike in both states,
+       that passes CK for even K and CKB for odd K. The replica has the same
+       selector held on CK.
+     - ``whole`` bench (all 28 coarse codes, odd ones included); ``timing``
+       bench (boundaries K to K + 1 for four consecutive K)
+   * - 2
+     - A follower sized for 1 mV with the kit's low-threshold PMOS needs about
+       119 um2 and, switched at release, lifts the hold node out of headroom.
+     - Blocks the product
+     - pfet_01v8 follower of at least 34 um2, biased all the time, enabled by a
+       series switch only. 500 fF hold capacitor.
+     - Follower levels at ss_cold from the signal-path block bench now. The
+       spur bench with two mismatch samples per corner comes *with its part*
+       (the model).
+   * - 3
+     - F = 31 on release phases 1 and 3 timed by falling edges of one line,
+       whose unit differs from the calibrated rising one.
+     - Misses a row
+     - Two matched release lines carry CK and CKB at the same code, so every
+       release edge is a rising edge of a line.
+     - ``timing`` bench prints all four release phases at F = 0 and F = 31
+   * - 4
+     - The search with a plain binary DAC reads the wrong sign at half current
+       and ends on a rail.
+     - Misses a row
+     - A fixed starving current plus a 7-bit trim spanning about 2.4 to 1.
+     - ``timing`` bench at every corner prints the trim and CAL_FAIL. The logic
+       bench with answers near both ends comes *with its part*.
+   * - 5
+     - The whole-circuit bench as first planned needed about an hour a corner.
+     - Cannot be verified as planned
+     - Fine boundaries move to the ``timing`` bench. The ``whole`` bench runs the
+       search on the calibration path, then four groups of coarse codes with the
+       trim loaded.
+     - ``whole`` bench prints its CPU seconds at every corner
+   * - 6
+     - A sense-amplifier flip-flop as detector balances tens of ps away from
+       zero at ss_cold, and half of that lands on the coarse boundary.
+     - Misses a row
+     - An arbiter symmetric in its two inputs behind two identical buffers.
+     - ``timing`` bench (boundary error at every corner) and the detector deck,
+       whose balance point ``make check`` prints at tt and ss_cold
+   * - 7
+     - A start request from a kit flip-flop at ss_cold reaches the start logic on
+       the edge where it is sampled and lets a runt into the fine lines.
+     - Risk
+     - Requests are levels held for a controller cycle and retimed by two
+       flip-flops clocked from the sample generator. The line gates take their
+       enable only while their clock is low. Bridges carry the kit flip-flop's
+       clock-to-output delay at each corner.
+     - ``whole`` bench at ss_cold and ff_cold. The logic bench comes *with its
+       part*.
+   * - 8
+     - K = 29 with F = 31 runs a release into the branch's next track.
+     - Risk
+     - The valid window is K = 0 to 27, fixed in the controller, which refuses
+       other codes with ERR.
+     - ``timing`` bench prints both guard margins at every corner; ``whole``
+       bench runs K = 0 and K = 27
+   * - 9
+     - Noise added after the hold reaches the input through a gain near 0.54
+       and misses the hold sinc, about 8.5 nV/rtHz at ss_hot.
+     - Misses a row
+     - A kit capacitor on the reference follower's output, and the sinc applied
+       only to the held part in the noise estimate.
+     - ``noise`` bench at tt and ss_hot
+   * - 10
+     - The only limits file was of kind models, so a planted layout fault could
+       fail nothing.
+     - Cannot be verified as planned
+     - The drawn core gets its own configuration of kind analog.
+     - *With its part* (the drawn core)

@@ -1,0 +1,73 @@
+"""Edge times of logic waveforms and the step error of the delay codes."""
+
+import numpy as np
+
+FINE_STEP = 250e-12 / 32
+
+
+class EdgeError(ValueError):
+    """An expected edge is missing."""
+
+
+def crossings(time, values, level, rising):
+    """Times where `values` crosses `level`, rising or falling, interpolated."""
+    above = values > level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    left = values[index]
+    right = values[index + 1]
+    fraction = (level - left) / (right - left)
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def branch_delay(time, sample_gate, release_gate, level, window):
+    """Release edge minus sampling edge of one branch.
+
+    The release edge is the last rising edge of the release enable in the
+    window, and the sampling edge is the last falling edge of the sample gate
+    before it.
+    """
+    start, stop = window
+    releases = crossings(time, release_gate, level, rising=True)
+    releases = releases[(releases >= start) & (releases <= stop)]
+    if releases.size == 0:
+        raise EdgeError("no release edge in the window")
+    release = releases[-1]
+    samples = crossings(time, sample_gate, level, rising=False)
+    samples = samples[samples < release]
+    if samples.size == 0:
+        raise EdgeError("no sampling edge before the release edge")
+    return release - samples[-1]
+
+
+def code_delay(time, sample_gates, release_gates, level, window):
+    """Mean over the four phases of release edge minus sampling edge.
+
+    `sample_gates` and `release_gates` map a branch number s = 4b + p to its
+    waveform. Each phase must have at least one branch.
+    """
+    per_phase = {phase: [] for phase in range(4)}
+    for branch, release in release_gates.items():
+        if branch not in sample_gates:
+            raise EdgeError(f"branch {branch} has no sample gate")
+        delay = branch_delay(time, sample_gates[branch], release, level, window)
+        per_phase[branch % 4].append(delay)
+    for phase, delays in per_phase.items():
+        if not delays:
+            raise EdgeError(f"phase {phase} has no branch")
+    return float(np.mean([np.mean(delays) for delays in per_phase.values()]))
+
+
+def boundary_error(delays):
+    """Largest deviation from one fine step of a step between adjacent codes.
+
+    `delays` maps a code (32 K + F) to its delay. Only pairs of codes that
+    are both present are compared, and at least one pair must be.
+    """
+    steps = [delays[code + 1] - delays[code] - FINE_STEP
+             for code in sorted(delays) if code + 1 in delays]
+    if not steps:
+        raise EdgeError("no two adjacent codes were measured")
+    return float(max(abs(step) for step in steps))

@@ -1,0 +1,76 @@
+import numpy as np
+import pytest
+
+from measure import edges
+
+STEP = 1e-12
+LEVEL = 0.9
+
+
+def pulse(time, start, width, vdd=1.8, edge=30e-12):
+    rise = np.clip((time - start) / edge, 0, 1)
+    fall = np.clip((time - start - width) / edge, 0, 1)
+    return vdd * (rise - fall)
+
+
+@pytest.fixture
+def time():
+    return np.arange(0, 12e-9, STEP)
+
+
+def test_crossings_find_both_edges(time):
+    wave = pulse(time, 1e-9, 220e-12)
+    rising = edges.crossings(time, wave, LEVEL, rising=True)
+    falling = edges.crossings(time, wave, LEVEL, rising=False)
+    assert rising == pytest.approx([1e-9 + 15e-12], abs=0.1e-12)
+    assert falling == pytest.approx([1.22e-9 + 15e-12], abs=0.1e-12)
+
+
+def test_code_delay_is_the_mean_over_phases(time):
+    sample = {}
+    release = {}
+    offsets = [1.0e-12, -3.0e-12, 5.0e-12, 1.0e-12]
+    for phase in range(4):
+        start = 1e-9 + phase * 250e-12
+        sample[phase] = pulse(time, start + 15e-12, 220e-12)
+        release[phase] = pulse(time, start + 15e-12 + 220e-12 + 2.0e-9 + offsets[phase], 250e-12)
+    measured = edges.code_delay(time, sample, release, LEVEL, (0, 12e-9))
+    assert measured == pytest.approx(2.0e-9 + 1.0e-12, abs=0.2e-12)
+
+
+def test_sampling_edge_is_the_falling_one(time):
+    sample = pulse(time, 1e-9, 220e-12)
+    release = pulse(time, 3e-9, 250e-12)
+    assert edges.branch_delay(time, sample, release, LEVEL, (0, 12e-9)) == pytest.approx(1.78e-9, abs=0.2e-12)
+
+
+def test_missing_phase_fails(time):
+    sample = {0: pulse(time, 1e-9, 220e-12)}
+    release = {0: pulse(time, 3e-9, 250e-12)}
+    with pytest.raises(edges.EdgeError):
+        edges.code_delay(time, sample, release, LEVEL, (0, 12e-9))
+
+
+def test_missing_release_edge_fails(time):
+    sample = pulse(time, 1e-9, 220e-12)
+    flat = np.zeros_like(time)
+    with pytest.raises(edges.EdgeError):
+        edges.branch_delay(time, sample, flat, LEVEL, (0, 12e-9))
+
+
+def test_boundary_error_in_both_orders():
+    base = 1e-9
+    delays = {31: base, 32: base + edges.FINE_STEP + 3e-12, 33: base + 2 * edges.FINE_STEP - 3e-12}
+    assert edges.boundary_error(delays) == pytest.approx(6e-12)
+    reordered = {33: delays[33], 32: delays[32], 31: delays[31]}
+    assert edges.boundary_error(reordered) == pytest.approx(6e-12)
+
+
+def test_boundary_error_sees_a_doubled_step():
+    delays = {0: 0.0, 1: 2 * edges.FINE_STEP}
+    assert edges.boundary_error(delays) == pytest.approx(edges.FINE_STEP)
+
+
+def test_boundary_error_needs_neighbours():
+    with pytest.raises(edges.EdgeError):
+        edges.boundary_error({0: 0.0, 2: 1e-11})
