@@ -12,7 +12,7 @@ VLNGGEN := $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/
 RTL     := rtl/banlag_ctrl.sv rtl/banlag_ctrl_cosim.sv
 COSIM   := build/cosim/banlag_ctrl.so
 
-.PHONY: all venv ctrl lint test rtl-test detector typ cal check signoff pending core model logic datasheet clean
+.PHONY: all venv ctrl lint test rtl-test detector typ cal corners check signoff pending core model logic datasheet clean
 
 all: ctrl
 
@@ -33,6 +33,9 @@ $(COSIM): $(RTL)
 	cp $(RTL) build/cosim/
 	cd build/cosim && $(NGSPICE) -- $(VLNGGEN) --top-module banlag_ctrl_cosim -Wno-fatal \
 	    banlag_ctrl.sv banlag_ctrl_cosim.sv > vlnggen.log 2>&1 || { tail -30 vlnggen.log; exit 1; }
+	grep -qx 'VL_DATA(,din,23,0)' build/cosim/_obj_dir/inputs.h
+	printf 'VL_DATA(,dout_a,16,0)\nVL_DATA(,dout_b,16,0)\n' | cmp -s - <(grep VL_DATA build/cosim/_obj_dir/outputs.h) \
+	    || { echo "vlnggen found another port order than spice/banlag_top.spice assumes"; exit 1; }
 	mv build/cosim/.so $(COSIM)
 
 ctrl: $(COSIM)
@@ -48,7 +51,7 @@ test: $(PYTHON)
 
 rtl-test:
 	mkdir -p build/rtl
-	iverilog -g2012 -o build/rtl/tb_ctrl rtl/banlag_ctrl.sv tests/rtl/tb_banlag_ctrl.sv
+	iverilog -g2012 -o build/rtl/tb_ctrl rtl/banlag_ctrl.sv tests/rtl/banlag_ctrl_tb.sv
 	vvp -n build/rtl/tb_ctrl | tee build/rtl/tb_ctrl.log
 	grep -Eq '^[0-9]+ passed, 0 failed$$' build/rtl/tb_ctrl.log
 
@@ -70,6 +73,14 @@ typ: ctrl $(PYTHON)
 	BANLAG_TRIM_FILE=$(CURDIR)/build/trim/tt.txt BANLAG_FINE=$$(( $(CODE) & 31 )) BANLAG_MARK=$$(( ($(CODE) >> 5) & 31 )) \
 	    signoff sim $(CONFIG) whole --corner tt
 	@sed -n '/^  K /,/^cpu_s/p' build/signoff/banlag.sim.whole/spec/whole/tt/command.log
+
+# The whole and timing benches at the corners that CI leaves out; the logs are
+# the record.
+corners: ctrl $(PYTHON)
+	mkdir -p build/corners
+	@for corner in ss_hot ss_cold ff_cold; do for bench in whole timing; do \
+	    BANLAG_ALL_CORNERS=1 signoff sim $(CONFIG) $$bench --corner $$corner 2>&1 | tee build/corners/$$bench.$$corner.log; \
+	done; done
 
 # SIGN-OFF
 

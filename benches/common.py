@@ -47,6 +47,18 @@ class Corner:
         self.temp = float(os.environ["SIGNOFF_TEMP"])
 
 
+# The whole and timing benches cost hours of CPU at every corner, so CI runs
+# them at tt alone; `make corners` sets BANLAG_ALL_CORNERS and runs the rest.
+CI_CORNERS = ("tt",)
+
+
+def require_ci_corner(corner, bench, cpu_hours):
+    if corner.name in CI_CORNERS or os.environ.get("BANLAG_ALL_CORNERS"):
+        return
+    fail(f"the {bench} bench is not run at {corner.name} in CI: it needs about {cpu_hours} "
+         f"CPU-hours here; make corners runs it")
+
+
 def kit_cells():
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
@@ -79,6 +91,17 @@ def deck_head(corner, title):
         f".include {kit_cells()}",
         f".include {TOP}",
         controller_models(corner),
+        "",
+    ])
+
+
+def sweep_head(corner, title):
+    return "\n".join([
+        f"* {title}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {kit_cells()}",
+        f".include {TOP}",
         "",
     ])
 
@@ -144,6 +167,11 @@ TONE_PEAK = 0.0632            # -20 dBm available from 50 ohm
 MARKER_PERIOD = 8e-9
 MARKER_START = 2e-9
 
+# The clock and calibration path alone, with the array's gates as estimated
+# loads (a sample switch gate with its wire, a release enable with its wire).
+SAMPLE_GATE_LOAD = "45f"
+RELEASE_GATE_LOAD = "20f"
+
 PIN_ORDER = (
     ["RFIN", "CLKP", "CLKN", "OUTP", "OUTN", "IREF"]
     + [f"CODE{bit}" for bit in range(10)]
@@ -185,9 +213,10 @@ class LogicPin:
 class Stimulus:
     """Pins of the IP and their drive, written as bench sources."""
 
-    def __init__(self, corner, tone=True):
+    def __init__(self, corner, tone=True, whole=True):
         self.corner = corner
         self.tone = tone
+        self.whole = whole
         self.pins = {name: LogicPin(name, 0) for name in
                      [f"CODE{bit}" for bit in range(10)] + ["LOAD", "GAIN0", "GAIN1", "RSTN"]
                      + [f"TRIM_IN{bit}" for bit in range(7)] + ["TRIM_USE"]}
@@ -220,7 +249,9 @@ class Stimulus:
             "rclkn clkn_src CLKN 50",
             "",
         ]
-        if self.tone:
+        if not self.whole:
+            lines += []
+        elif self.tone:
             lines += [
                 "* TONE, -20 dBm at 1.0 GHz from 50 ohm, one-period dip every 8 ns",
                 f"vmarker marker 0 pulse(0 1 {MARKER_START} 1p 1p {1 / TONE_FREQUENCY - 2e-12} {MARKER_PERIOD})",
@@ -228,19 +259,118 @@ class Stimulus:
             ]
         else:
             lines += ["* QUIET INPUT", "vrf rf_src 0 1.1"]
-        lines += [
-            "rrf rf_src RFIN 50",
-            "",
-            "* OUTPUT LOADS",
-            "rloadp OUTP VDDA 200",
-            "cloadp OUTP VDDA 0.3p",
-            "rloadn OUTN VDDA 200",
-            "cloadn OUTN VDDA 0.3p",
-            "",
-            "* LOGIC PINS",
-        ]
+        if self.whole:
+            lines += [
+                "rrf rf_src RFIN 50",
+                "",
+                "* OUTPUT LOADS",
+                "rloadp OUTP VDDA 200",
+                "cloadp OUTP VDDA 0.3p",
+                "rloadn OUTN VDDA 200",
+                "cloadn OUTN VDDA 0.3p",
+                "",
+            ]
+        lines += ["* LOGIC PINS"]
         lines += [pin.source(corner.vddd) for pin in self.pins.values()]
         lines += [f"rout_{name.lower()} {name} 0 1meg" for name in
                   [f"TRIM_OUT{bit}" for bit in range(7)] + ["CAL_DONE", "CAL_FAIL", "ERR"]]
-        lines += ["", "* DEVICE UNDER TEST", "xdut " + " ".join(PIN_ORDER) + " banlag_top", ""]
+        if self.whole:
+            lines += ["", "* DEVICE UNDER TEST", "xdut " + " ".join(PIN_ORDER) + " banlag_top", ""]
+        else:
+            lines += ["", "* CLOCK AND CALIBRATION PATH", CLOCK_DUT,
+                      "xdut " + " ".join(CLOCK_PIN_ORDER) + " banlag_clock_dut", ""]
+        return "\n".join(lines)
+
+
+CLOCK_PIN_ORDER = [pin for pin in PIN_ORDER if pin not in ("RFIN", "OUTP", "OUTN")]
+_CONTROL_NETS = ("ARM SEL SELB RRST START2 PRE0 PRE1 PRE2 HOLD CAL_EN F0 F1 F2 F3 F4 "
+                 "T0 T1 T2 T3 T4 T5 T6")
+_GATES = " ".join(f"S{branch}" for branch in range(32)) + " " + " ".join(f"R{branch}" for branch in range(32))
+_CODE = " ".join(f"CODE{bit}" for bit in range(10))
+_TRIM_IN = " ".join(f"TRIM_IN{bit}" for bit in range(7))
+_TRIM_OUT = " ".join(f"TRIM_OUT{bit}" for bit in range(7))
+CLOCK_DUT = "\n".join(
+    [".subckt banlag_clock_dut " + " ".join(CLOCK_PIN_ORDER),
+     "xbias VDDA VSS IREF IB_BUF IB_SL0 IB_SL1 IB_SL2 IB_SL3 IB_OTA IB_CLK IB_DAC bias_mirrors",
+     "xrstinv RSTN VSS VSS VDDD VDDD RST_S sky130_fd_sc_hd__inv_2",
+     f"xclock VDDD VSS CLKP CLKN IB_CLK IB_DAC RST_S CCLK DEC {_CONTROL_NETS} {_GATES} banlag_clock",
+     f"xcontrol VDDD VSS CCLK DEC RSTN {_CODE} LOAD GAIN0 GAIN1 {_TRIM_IN} TRIM_USE {_TRIM_OUT} "
+     f"CAL_DONE CAL_FAIL ERR GQ0 GQ1 {_CONTROL_NETS} banlag_control"]
+    + [f"cs{branch} S{branch} VSS {SAMPLE_GATE_LOAD}" for branch in range(32)]
+    + [f"cr{branch} R{branch} VSS {RELEASE_GATE_LOAD}" for branch in range(32)]
+    + [".ends banlag_clock_dut"])
+
+
+# RELEASE TIMING SWEEP
+# The fine code changes only on a restart, and a restart through the
+# controller's synchronisers costs about 40 ns of simulation. The sweep drives
+# the controller's output nets through the same kit buffers from bench sources
+# instead, so a restart takes 16 ns.
+
+SWEEP_NETS = ["RST_S", "ARM", "SEL", "SELB", "RRST", "START2", "PRE0", "PRE1", "PRE2", "HOLD",
+              "CAL_EN", "F0", "F1", "F2", "F3", "F4", "T0", "T1", "T2", "T3", "T4", "T5", "T6"]
+SWEEP_DUT = "\n".join(
+    [".subckt banlag_sweep_dut CLKP CLKN IREF VDDA VDDD VSS " + " ".join(f"{net}_IN" for net in SWEEP_NETS),
+     "xbias VDDA VSS IREF IB_BUF IB_SL0 IB_SL1 IB_SL2 IB_SL3 IB_OTA IB_CLK IB_DAC bias_mirrors",
+     f"xclock VDDD VSS CLKP CLKN IB_CLK IB_DAC RST_S CCLK DEC {_CONTROL_NETS} {_GATES} banlag_clock"]
+    + [f"xbuf_{net.lower()} {net}_IN VSS VSS VDDD VDDD {net} sky130_fd_sc_hd__buf_2" for net in SWEEP_NETS]
+    + ["xccload CCLK VSS VSS VDDD VDDD cclk_open sky130_fd_sc_hd__buf_2",
+       "xdecload DEC VSS VSS VDDD VDDD dec_open sky130_fd_sc_hd__buf_2"]
+    + [f"cs{branch} S{branch} VSS {SAMPLE_GATE_LOAD}" for branch in range(32)]
+    + [f"cr{branch} R{branch} VSS {RELEASE_GATE_LOAD}" for branch in range(32)]
+    + [".ends banlag_sweep_dut"])
+
+
+class SweepStimulus:
+    """Bench drive of the control nets for a release timing sweep."""
+
+    def __init__(self, corner, trim):
+        self.corner = corner
+        self.pins = {net: LogicPin(net, 0) for net in SWEEP_NETS}
+        self.pins["RST_S"].events = [(0.0, 1)]
+        self.pins["RRST"].events = [(0.0, 1)]
+        for bit in range(7):
+            self.pins[f"T{bit}"].events = [(0.0, (trim >> bit) & 1)]
+        self.pins["RST_S"].set(2e-9, 0)
+
+    def restart(self, code, time):
+        """ARM low, reset and set up the release side, then ARM high at time + 6 ns."""
+        coarse, fine = code >> 5, code & 31
+        zero = coarse & 1
+        first = (zero - coarse) % 32
+        self.pins["ARM"].set(time, 0)
+        self.pins["RRST"].set(time + 4e-9, 1)
+        for bit in range(5):
+            self.pins[f"F{bit}"].set(time + 4.2e-9, (fine >> bit) & 1)
+        self.pins["SEL"].set(time + 4.2e-9, zero)
+        self.pins["SELB"].set(time + 4.2e-9, 1 - zero)
+        for bit in range(3):
+            self.pins[f"PRE{bit}"].set(time + 4.2e-9, (first >> (bit + 2)) & 1)
+        self.pins["START2"].set(time + 4.2e-9, (first >> 1) & 1)
+        self.pins["RRST"].set(time + 5e-9, 0)
+        self.pins["ARM"].set(time + 6e-9, 1)
+
+    def text(self):
+        corner = self.corner
+        lines = [
+            "* SUPPLIES",
+            f"vdda VDDA 0 {corner.vdd}",
+            f"vddd VDDD 0 {corner.vddd}",
+            "vss VSS 0 0",
+            "iref VDDA IREF 20u",
+            "",
+            "* CLOCK, 2 GHz differential from 50 ohm, 40 ps edges",
+            "vclkp clkp_src 0 pulse(0.7 1.1 0 40p 40p 210p 500p)",
+            "vclkn clkn_src 0 pulse(1.1 0.7 0 40p 40p 210p 500p)",
+            "rclkp clkp_src CLKP 50",
+            "rclkn clkn_src CLKN 50",
+            "",
+            "* CONTROL NETS",
+        ]
+        for pin in self.pins.values():
+            pin_text = pin.source(corner.vddd).replace(f" {pin.name} 50", f" {pin.name}_IN 50")
+            lines.append(pin_text)
+        lines += ["", "* CLOCK PATH", SWEEP_DUT,
+                  "xdut CLKP CLKN IREF VDDA VDDD VSS " + " ".join(f"{net}_IN" for net in SWEEP_NETS)
+                  + " banlag_sweep_dut", ""]
         return "\n".join(lines)

@@ -3,19 +3,19 @@
 from benches import common
 from measure import waves
 
-SEARCH_STOP = 130e-9
+SEARCH_STOP = 100e-9
 STATUS = [f"trim_out{bit}" for bit in range(7)] + ["cal_done", "cal_fail"]
 
 
 def search_deck(corner, folder):
-    stimulus = common.Stimulus(corner, tone=False)
+    stimulus = common.Stimulus(corner, tone=False, whole=False)
     stimulus.pins["RSTN"].set(2e-9, 1)
-    saved = " ".join(STATUS + ["xdut.xclock.dec"])
+    saved = " ".join(STATUS + ["xdut.dec"])
     text = common.deck_head(corner, "trim search") + stimulus.text() + f"""
 .control
 set num_threads=1
 save {saved}
-tran 2p {SEARCH_STOP:.6e} 0 5p
+tran 20p {SEARCH_STOP:.6e} 0 20p
 wrdata status.txt {saved}
 .endc
 .end

@@ -9,6 +9,7 @@ gates themselves a few ns after the release side restarts.
 """
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 import sys
 import time as clock
 from pathlib import Path
@@ -23,41 +24,44 @@ from measure import edges, waves  # noqa: E402
 RESET_TRIM = 64
 K_FIRST = 4                    # the fine sweep and the first coarse boundary
 FINE_CODES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31]
+UNCAL_FINE_CODES = [0, 15, 16, 31]
 COARSE_SPAN = 4                # boundaries K to K + 1 for four consecutive K
 K_SMALLEST = 0
 K_LARGEST = 27
-CODES_PER_RUN = 4
-LOAD_INTERVAL = 40e-9
-FIRST_LOAD = 14e-9
-WINDOW = (3e-9, 7.5e-9)        # after a start marker
+CODES_PER_RUN = 3
+RESTART_INTERVAL = 16e-9
+FIRST_RESTART = 10e-9
+WINDOW = (1e-9, 4.5e-9)        # after a start marker
 GATES = [f"s{branch}" for branch in range(32)] + [f"r{branch}" for branch in range(32)]
 
 
-def boundary_codes(with_guards):
+def boundary_codes():
     codes = {32 * K_FIRST + fine for fine in FINE_CODES}
     for coarse in range(K_FIRST, K_FIRST + COARSE_SPAN):
         codes.add(32 * coarse + 31)
         codes.add(32 * (coarse + 1))
-    if with_guards:
-        codes.add(32 * K_SMALLEST)
-        codes.add(32 * K_LARGEST + 31)
     return sorted(codes)
 
 
+def guard_codes():
+    return [32 * K_SMALLEST, 32 * K_LARGEST + 31]
+
+
+def uncalibrated_codes():
+    return sorted({32 * K_FIRST + fine for fine in UNCAL_FINE_CODES} | {32 * (K_FIRST + 1)})
+
+
 def sweep_deck(corner, folder, trim, codes):
-    stimulus = common.Stimulus(corner, tone=False)
-    stimulus.set_bus("TRIM_IN", 7, trim, 0.5e-9)
-    stimulus.pins["TRIM_USE"].set(0.5e-9, 1)
-    stimulus.pins["RSTN"].set(2e-9, 1)
+    stimulus = common.SweepStimulus(corner, trim)
     for index, code in enumerate(codes):
-        stimulus.load(code, FIRST_LOAD + index * LOAD_INTERVAL)
-    stop = FIRST_LOAD + len(codes) * LOAD_INTERVAL
+        stimulus.restart(code, FIRST_RESTART + index * RESTART_INTERVAL)
+    stop = FIRST_RESTART + len(codes) * RESTART_INTERVAL
     saved = " ".join([f"xdut.{gate}" for gate in GATES] + ["xdut.xclock.start"])
-    text = common.deck_head(corner, f"release timing, trim {trim}") + stimulus.text() + f"""
+    text = common.sweep_head(corner, f"release timing, trim {trim}") + stimulus.text() + f"""
 .control
 set num_threads=1
 save {saved}
-tran 2p {stop:.6e} 0 5p
+tran 20p {stop:.6e} 0 20p
 wrdata gates.txt {saved}
 .endc
 .end
@@ -76,19 +80,26 @@ def code_timing(time, data, vddd, codes):
     releases = {branch: data[f"r{branch}"] for branch in range(32)}
     results = {}
     for code, start in zip(codes, starts):
-        window = (start + WINDOW[0], start + WINDOW[1])
-        present = {}
-        for branch, wave in releases.items():
-            rises = edges.crossings(time, wave, level, rising=True)
-            if np.any((rises >= window[0]) & (rises <= window[1])):
-                present[branch] = wave
-        delay = edges.code_delay(time, samples, present, level, window)
-        phases = {}
-        for phase in range(4):
-            branch = next(b for b in sorted(present) if b % 4 == phase)
-            phases[phase] = edges.branch_delay(time, samples[branch], present[branch], level, window)
-        results[code] = (delay, phases, guards(time, samples, present, level, window))
+        try:
+            results[code] = one_code(time, samples, releases, level, start)
+        except (edges.EdgeError, StopIteration, IndexError) as error:
+            print(f"code {code} (K = {code >> 5}, F = {code & 31}) not measured: {error or 'a phase has no release edge'}")
     return results
+
+
+def one_code(time, samples, releases, level, start):
+    window = (start + WINDOW[0], start + WINDOW[1])
+    present = {}
+    for branch, wave in releases.items():
+        rises = edges.crossings(time, wave, level, rising=True)
+        if np.any((rises >= window[0]) & (rises <= window[1])):
+            present[branch] = wave
+    delay = edges.code_delay(time, samples, present, level, window)
+    phases = {}
+    for phase in range(4):
+        branch = next(b for b in sorted(present) if b % 4 == phase)
+        phases[phase] = edges.branch_delay(time, samples[branch], present[branch], level, window)
+    return delay, phases, guards(time, samples, present, level, window)
 
 
 def guards(time, samples, releases, level, window):
@@ -128,43 +139,71 @@ def fine_step(results):
     return (high - low) / 31
 
 
+def report_phases(results):
+    for fine in (0, 31):
+        code = 32 * K_FIRST + fine
+        if code in results:
+            for phase, delay in results[code][1].items():
+                print(f"release_phase{phase}_f{fine}_ps = {delay * 1e12:.2f}")
+
+
+def report_guards(results):
+    if 32 * K_SMALLEST in results:
+        print(f"guard_start_ps = {results[32 * K_SMALLEST][2][0] * 1e12:.1f}")
+    if 32 * K_LARGEST + 31 in results:
+        print(f"guard_end_ps = {results[32 * K_LARGEST + 31][2][1] * 1e12:.1f}")
+
+
+def report_step(name, results):
+    if 32 * K_FIRST in results and 32 * K_FIRST + 31 in results:
+        print(f"{name} = {fine_step(results) * 1e12:.3f}")
+    else:
+        print(f"{name} not printed: F = 0 or F = 31 was not measured")
+
+
+def report_boundary(name, results, wanted):
+    missing = [code for code in wanted if code not in results]
+    if missing:
+        print(f"{name} not printed: codes {missing} were not measured")
+        return
+    print(f"{name} = {edges.boundary_error({code: results[code][0] for code in wanted}) * 1e12:.3f}")
+
+
 def main():
     trim_out = os.environ.get("BANLAG_TRIM_OUT")
     corner = common.Corner()
-    jobs = common.jobs_from_environment(4)
+    common.require_ci_corner(corner, "timing", 2)
+    jobs = common.jobs_from_environment(7)
     started = clock.process_time()
 
-    trim, failed = search.run_search(corner, corner.folder / "search")
+    # The sweep at the reset trim does not need the search, so both run at once.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        searching = pool.submit(search.run_search, corner, corner.folder / "search")
+        before = pool.submit(sweep, corner, corner.folder, RESET_TRIM, uncalibrated_codes(), jobs - 1)
+        trim, failed = searching.result()
+        uncalibrated = before.result()
     print(f"trim_code = {trim}")
     print(f"cal_fail = {failed}")
     if trim_out:
         Path(trim_out).parent.mkdir(parents=True, exist_ok=True)
         Path(trim_out).write_text(f"{trim}\n")
 
-    calibrated = sweep(corner, corner.folder, trim, boundary_codes(True), jobs)
-    uncalibrated = sweep(corner, corner.folder, RESET_TRIM, boundary_codes(False), jobs)
+    calibrated = sweep(corner, corner.folder, trim, boundary_codes() + guard_codes(), jobs)
 
     print(f"{'code':>6} {'K':>3} {'F':>3} {'delay_ps':>10} {'reset_trim_ps':>14}")
-    for code in sorted(calibrated):
+    for code in sorted(set(calibrated) | set(uncalibrated)):
+        after = calibrated.get(code)
         before = uncalibrated.get(code)
-        before_text = f"{before[0] * 1e12:14.2f}" if before else f"{'':>14}"
-        print(f"{code:6d} {code >> 5:3d} {code & 31:3d} {calibrated[code][0] * 1e12:10.2f}{before_text}")
+        after_text = f"{after[0] * 1e12:10.2f}" if after else f"{'-':>10}"
+        before_text = f"{before[0] * 1e12:14.2f}" if before else f"{'-':>14}"
+        print(f"{code:6d} {code >> 5:3d} {code & 31:3d} {after_text}{before_text}")
 
-    for fine in (0, 31):
-        phases = calibrated[32 * K_FIRST + fine][1]
-        for phase, delay in phases.items():
-            print(f"release_phase{phase}_f{fine}_ps = {delay * 1e12:.2f}")
-    start_guard = calibrated[32 * K_SMALLEST][2][0]
-    end_guard = calibrated[32 * K_LARGEST + 31][2][1]
-    print(f"guard_start_ps = {start_guard * 1e12:.1f}")
-    print(f"guard_end_ps = {end_guard * 1e12:.1f}")
-    print(f"fine_step_uncal_ps = {fine_step(uncalibrated) * 1e12:.3f}")
-    print(f"fine_step_ps = {fine_step(calibrated) * 1e12:.3f}")
-    selected = {code: value[0] for code, value in calibrated.items()
-                if code not in (32 * K_SMALLEST, 32 * K_LARGEST + 31)}
-    print(f"boundary_error_ps = {edges.boundary_error(selected) * 1e12:.3f}")
-    print(f"boundary_error_uncal_ps = "
-          f"{edges.boundary_error({c: v[0] for c, v in uncalibrated.items()}) * 1e12:.3f}")
+    report_phases(calibrated)
+    report_guards(calibrated)
+    report_step("fine_step_uncal_ps", uncalibrated)
+    report_step("fine_step_ps", calibrated)
+    report_boundary("boundary_error_ps", calibrated, boundary_codes())
+    report_boundary("boundary_error_uncal_ps", uncalibrated, uncalibrated_codes())
     print(f"cpu_s = {clock.process_time() - started + common.child_cpu_seconds():.0f}")
 
 

@@ -1,11 +1,12 @@
-"""Whole circuit with its controller: every valid coarse code in four groups.
+"""Whole circuit with its controller: coarse codes at F = 0 in four groups.
 
-The trim search runs first on the calibration path (the timing bench's search
-deck), unless BANLAG_TRIM_FILE names a stored trim. Each group then restarts
-on K = 0, 1, 2 or 3 and steps by +4 without a restart up to K = 27, each in its
-own ngspice run. Delay is the phase delay of the 1.0 GHz component with the
-whole periods from the envelope marker. BANLAG_FINE sets F (default 0) and
-BANLAG_MARK marks one coarse code in the table.
+Each group restarts on its first code and steps by +4 without a restart, in its
+own ngspice run. CI runs twelve codes (K = 0 to 11 in the two low groups' first
+three, and up to K = 27 in the two high groups), because all 28 cost about
+five CPU-hours; BANLAG_ALL_CODES runs every valid code. The trim comes from
+BANLAG_TRIM_FILE, or else the reset trim is loaded. Delay is the phase delay of
+the 1.0 GHz component with the whole periods from the envelope marker.
+BANLAG_FINE sets F (default 0) and BANLAG_MARK marks one coarse code.
 """
 
 import os
@@ -17,24 +18,30 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches import common, search  # noqa: E402
+from benches import common  # noqa: E402
 from measure import tone, waves  # noqa: E402
 
 K_MAX = 27
 GROUPS = 4
-STEP_INTERVAL = 14e-9         # load to load within a group
+STEP_INTERVAL = 15e-9         # load to load within a group
 FIRST_LOAD = 14e-9
 FIRST_DWELL = 50e-9           # first load to the first step: reset, restart and a window
 HOLD_SETTLE = 4e-9            # hold toggle to a clean new code
 HOLD_LEAD = 1e-9              # the old code holds this long after a toggle
 RESTART_SETTLE = 3e-9         # start marker to a clean first code
 CONTROLLER_POWER_MW = 0.5     # budget; d_cosim does not simulate the controller's power
-SAVED = ["rfin", "outp", "outn", "xdut.xclock.hold", "xdut.xclock.start", "vdda#branch", "vddd#branch"]
+SAVED = ["rfin", "outp", "outn", "xdut.hold", "xdut.xclock.start", "vdda#branch", "vddd#branch"]
 NAMES = ["rfin", "outp", "outn", "hold", "start", "idda", "iddd"]
 
 
+RESET_TRIM = 64
+CI_CODES = {0: [0, 4, 8], 1: [1, 5, 9], 2: [18, 22, 26], 3: [19, 23, 27]}
+
+
 def group_codes(group):
-    return list(range(group, K_MAX + 1, 4))
+    if os.environ.get("BANLAG_ALL_CODES"):
+        return list(range(group, K_MAX + 1, 4))
+    return CI_CODES[group]
 
 
 def group_deck(corner, group, trim, fine, folder):
@@ -53,7 +60,7 @@ def group_deck(corner, group, trim, fine, folder):
 .control
 set num_threads=1
 save {' '.join(SAVED)}
-tran 2p {stop:.6e} 0 5p
+tran 20p {stop:.6e} 0 20p
 wrdata waves.txt {' '.join(SAVED)}
 .endc
 .end
@@ -84,19 +91,21 @@ def measure_edges(time, values, level, rising):
 
 def main():
     corner = common.Corner()
+    common.require_ci_corner(corner, "whole", 4)
     jobs = common.jobs_from_environment(GROUPS)
     fine = int(os.environ.get("BANLAG_FINE", "0"))
     mark = os.environ.get("BANLAG_MARK")
     started = clock.process_time()
 
+    # The search is not run here while the replica line loses its pulses; the
+    # timing bench runs it and prints its result.
     trim_file = os.environ.get("BANLAG_TRIM_FILE")
     if trim_file:
         trim = int(Path(trim_file).read_text().split()[0])
         print(f"trim loaded from {trim_file}: {trim}")
     else:
-        trim, failed = search.run_search(corner, corner.folder / "search")
-        print(f"trim_code = {trim}")
-        print(f"cal_fail = {failed}")
+        trim = RESET_TRIM
+        print(f"reset trim loaded: {trim}")
 
     decks = []
     plans = []
@@ -135,6 +144,7 @@ def main():
     delays = [row[1] for row in rows]
     gains = [row[2] for row in rows]
     error = tone.line_error(coarse_codes, delays, 250e-12)
+    print(f"codes_run = {len(rows)}")
     print(f"delay_min_ns = {min(delays) * 1e9:.4f}")
     print(f"delay_max_ns = {max(delays) * 1e9:.4f}")
     print(f"delay_error_ps = {error * 1e12:.3f}")

@@ -37,7 +37,8 @@ def phasor(time, values, frequency, start, periods=1):
 def amplitude_track(time, values, frequency, start, stop, step):
     """Carrier amplitude over a sliding one-period window, with window centres."""
     period = 1.0 / frequency
-    starts = np.arange(start, stop - period + step * 0.5, step)
+    count = int(np.floor((stop - start - period) / step + 1e-9)) + 1
+    starts = start + step * np.arange(max(count, 0))
     if starts.size == 0:
         raise MeasureError("the span is shorter than one carrier period")
     amplitudes = np.array([abs(phasor(time, values, frequency, s)) for s in starts])

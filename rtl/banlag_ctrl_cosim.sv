@@ -1,7 +1,11 @@
-// Packs the controller's ports into one input and one output vector for ngspice's d_cosim.
+// Packs the controller's ports into one input vector and two output vectors for ngspice's d_cosim.
+
+// The vlnggen shim builds its bit masks with a 32-bit shift, so no vector may
+// be wider than 31 bits. The Makefile checks the port order that vlnggen finds.
 module banlag_ctrl_cosim (
   input  logic [23:0] din,
-  output logic [33:0] dout
+  output logic [16:0] dout_a,
+  output logic [16:0] dout_b
 );
 
   banlag_ctrl controller (
@@ -13,21 +17,21 @@ module banlag_ctrl_cosim (
     .trim_in  (din[21:15]),
     .trim_use (din[22]),
     .dec      (din[23]),
-    .trim     (dout[6:0]),
-    .trim_out (dout[13:7]),
-    .cal_done (dout[14]),
-    .cal_fail (dout[15]),
-    .err      (dout[16]),
-    .gain_q   (dout[18:17]),
-    .fine     (dout[23:19]),
-    .sel      (dout[24]),
-    .selb     (dout[25]),
-    .arm      (dout[26]),
-    .rrst     (dout[27]),
-    .pre      (dout[30:28]),
-    .start2   (dout[31]),
-    .hold     (dout[32]),
-    .cal_en   (dout[33])
+    .gain_q   (dout_a[1:0]),
+    .fine     (dout_a[6:2]),
+    .sel      (dout_a[7]),
+    .selb     (dout_a[8]),
+    .arm      (dout_a[9]),
+    .rrst     (dout_a[10]),
+    .pre      (dout_a[13:11]),
+    .start2   (dout_a[14]),
+    .hold     (dout_a[15]),
+    .cal_en   (dout_a[16]),
+    .trim     (dout_b[6:0]),
+    .trim_out (dout_b[13:7]),
+    .cal_done (dout_b[14]),
+    .cal_fail (dout_b[15]),
+    .err      (dout_b[16])
   );
 
 endmodule

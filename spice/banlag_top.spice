@@ -1,10 +1,9 @@
-.subckt banlag_clock VDDD VSS CLKP CLKN IB_CLK IB_DAC RSTN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 LOAD GAIN0 GAIN1 TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 TRIM_IN5 TRIM_IN6 TRIM_USE TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 TRIM_OUT4 TRIM_OUT5 TRIM_OUT6 CAL_DONE CAL_FAIL ERR GQ0 GQ1 S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 S16 S17 S18 S19 S20 S21 S22 S23 S24 S25 S26 S27 S28 S29 S30 S31 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 R16 R17 R18 R19 R20 R21 R22 R23 R24 R25 R26 R27 R28 R29 R30 R31
+.subckt banlag_clock VDDD VSS CLKP CLKN IB_CLK IB_DAC RST_S CCLK DEC ARM SEL SELB RRST START2 PRE0 PRE1 PRE2 HOLD CAL_EN F0 F1 F2 F3 F4 T0 T1 T2 T3 T4 T5 T6 S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 S16 S17 S18 S19 S20 S21 S22 S23 S24 S25 S26 S27 S28 S29 S30 S31 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 R16 R17 R18 R19 R20 R21 R22 R23 R24 R25 R26 R27 R28 R29 R30 R31
 
 * CLOCK RECEIVER
 xreceiver VDDD VSS CLKP CLKN IB_CLK CK CKB clock_receiver
 
 * SAMPLE SIDE
-xrstinv RSTN VSS VSS VDDD VDDD RST_S sky130_fd_sc_hd__inv_2
 xgen_s VDDD VSS CK CKB RST_S VSS PS0 PS1 PS2 PS3 phase_generator
 xseq_s VDDD VSS PS0 PS1 PS2 PS3 RST_S VSS VSS VSS VSS VSS ARM SEL S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 S16 S17 S18 S19 S20 S21 S22 S23 S24 S25 S26 S27 S28 S29 S30 S31 CCLK_S START branch_sequencer
 
@@ -19,7 +18,12 @@ xdetector VDDD VSS LINE_R LINE_A DEC phase_detector
 xgen_r VDDD VSS LINE_A LINE_B RRST START2 PR0 PR1 PR2 PR3 phase_generator
 xseq_r VDDD VSS PR0 PR1 PR2 PR3 RRST START2 PRE0 PRE1 PRE2 HOLD VSS VSS R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 R16 R17 R18 R19 R20 R21 R22 R23 R24 R25 R26 R27 R28 R29 R30 R31 CCLK_R START_R branch_sequencer
 
-* CONTROLLER
+* CONTROLLER CLOCK
+xbuf_cclk CCLK_S VSS VSS VDDD VDDD CCLK sky130_fd_sc_hd__buf_2
+.ends banlag_clock
+
+.subckt banlag_control VDDD VSS CCLK DEC RSTN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 LOAD GAIN0 GAIN1 TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 TRIM_IN5 TRIM_IN6 TRIM_USE TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 TRIM_OUT4 TRIM_OUT5 TRIM_OUT6 CAL_DONE CAL_FAIL ERR GQ0 GQ1 ARM SEL SELB RRST START2 PRE0 PRE1 PRE2 HOLD CAL_EN F0 F1 F2 F3 F4 T0 T1 T2 T3 T4 T5 T6
+
 * Vectors run from the most significant bit down, as d_cosim expects.
 actrl_in [DEC TRIM_USE TRIM_IN6 TRIM_IN5 TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 GAIN1 GAIN0 LOAD CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RSTN CCLK] [DEC_D TRIM_USE_D TRIM_IN6_D TRIM_IN5_D TRIM_IN4_D TRIM_IN3_D TRIM_IN2_D TRIM_IN1_D TRIM_IN0_D GAIN1_D GAIN0_D LOAD_D CODE9_D CODE8_D CODE7_D CODE6_D CODE5_D CODE4_D CODE3_D CODE2_D CODE1_D CODE0_D RSTN_D CCLK_D] banlag_ctrl_in
 actrl [DEC_D TRIM_USE_D TRIM_IN6_D TRIM_IN5_D TRIM_IN4_D TRIM_IN3_D TRIM_IN2_D TRIM_IN1_D TRIM_IN0_D GAIN1_D GAIN0_D LOAD_D CODE9_D CODE8_D CODE7_D CODE6_D CODE5_D CODE4_D CODE3_D CODE2_D CODE1_D CODE0_D RSTN_D CCLK_D] [CAL_EN_Q HOLD_Q START2_Q PRE2_Q PRE1_Q PRE0_Q RRST_Q ARM_Q SELB_Q SEL_Q F4_Q F3_Q F2_Q F1_Q F0_Q GQ1_Q GQ0_Q ERR_Q CAL_FAIL_Q CAL_DONE_Q TRIM_OUT6_Q TRIM_OUT5_Q TRIM_OUT4_Q TRIM_OUT3_Q TRIM_OUT2_Q TRIM_OUT1_Q TRIM_OUT0_Q T6_Q T5_Q T4_Q T3_Q T2_Q T1_Q T0_Q] null banlag_ctrl_sim
@@ -94,10 +98,7 @@ xbuf_t3 T3_A VSS VSS VDDD VDDD T3 sky130_fd_sc_hd__buf_2
 xbuf_t2 T2_A VSS VSS VDDD VDDD T2 sky130_fd_sc_hd__buf_2
 xbuf_t1 T1_A VSS VSS VDDD VDDD T1 sky130_fd_sc_hd__buf_2
 xbuf_t0 T0_A VSS VSS VDDD VDDD T0 sky130_fd_sc_hd__buf_2
-
-* CONTROLLER CLOCK
-xbuf_cclk CCLK_S VSS VSS VDDD VDDD CCLK sky130_fd_sc_hd__buf_2
-.ends banlag_clock
+.ends banlag_control
 
 .subckt banlag_top RFIN CLKP CLKN OUTP OUTN IREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 LOAD GAIN0 GAIN1 RSTN TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 TRIM_IN5 TRIM_IN6 TRIM_USE TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 TRIM_OUT4 TRIM_OUT5 TRIM_OUT6 CAL_DONE CAL_FAIL ERR VDDA VDDD VSS
 
@@ -113,5 +114,8 @@ xslice3 VDDA VSS BUS SUM IB_SL3 S3 S7 S11 S15 S19 S23 S27 S31 R3 R7 R11 R15 R19 
 xgm VDDA VSS SUM BUS OUTP OUTN GQ0 GQ1 IB_OTA output_transconductor
 
 * CLOCK, CALIBRATION AND CONTROL
-xclock VDDD VSS CLKP CLKN IB_CLK IB_DAC RSTN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 LOAD GAIN0 GAIN1 TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 TRIM_IN5 TRIM_IN6 TRIM_USE TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 TRIM_OUT4 TRIM_OUT5 TRIM_OUT6 CAL_DONE CAL_FAIL ERR GQ0 GQ1 S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 S16 S17 S18 S19 S20 S21 S22 S23 S24 S25 S26 S27 S28 S29 S30 S31 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 R16 R17 R18 R19 R20 R21 R22 R23 R24 R25 R26 R27 R28 R29 R30 R31 banlag_clock
+* RSTN resets the sample side directly, because it runs the controller's clock.
+xrstinv RSTN VSS VSS VDDD VDDD RST_S sky130_fd_sc_hd__inv_2
+xclock VDDD VSS CLKP CLKN IB_CLK IB_DAC RST_S CCLK DEC ARM SEL SELB RRST START2 PRE0 PRE1 PRE2 HOLD CAL_EN F0 F1 F2 F3 F4 T0 T1 T2 T3 T4 T5 T6 S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 S16 S17 S18 S19 S20 S21 S22 S23 S24 S25 S26 S27 S28 S29 S30 S31 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 R16 R17 R18 R19 R20 R21 R22 R23 R24 R25 R26 R27 R28 R29 R30 R31 banlag_clock
+xcontrol VDDD VSS CCLK DEC RSTN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 LOAD GAIN0 GAIN1 TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 TRIM_IN5 TRIM_IN6 TRIM_USE TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 TRIM_OUT4 TRIM_OUT5 TRIM_OUT6 CAL_DONE CAL_FAIL ERR GQ0 GQ1 ARM SEL SELB RRST START2 PRE0 PRE1 PRE2 HOLD CAL_EN F0 F1 F2 F3 F4 T0 T1 T2 T3 T4 T5 T6 banlag_control
 .ends banlag_top

@@ -38,16 +38,6 @@ xpb m1 b m2 VDDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
 xpc m2 c VDDD VDDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends branch_sequencer_nor3
 
-* y = not(a1 and a2 or b)
-.subckt branch_sequencer_aoi21 a1 a2 b y VDDD VSS wn=1 wp=2
-xna1 y a1 m VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xna2 m a2 VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xnb y b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xpa1 y a1 n VDDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpa2 y a2 n VDDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpb n b VDDD VDDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends branch_sequencer_aoi21
-
 * y = not(a1 and a2 or b1 and b2)
 .subckt branch_sequencer_aoi22 a1 a2 b1 b2 y VDDD VSS wn=0.8 wp=1.6
 xna1 y a1 m VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -115,16 +105,17 @@ xpo g y VDDD VDDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps
 .subckt branch_sequencer VDDD VSS P0 P1 P2 P3 RST START2 PRE0 PRE1 PRE2 HOLD ARM SEL G0 G1 G2 G3 G4 G5 G6 G7 G8 G9 G10 G11 G12 G13 G14 G15 G16 G17 G18 G19 G20 G21 G22 G23 G24 G25 G26 G27 G28 G29 G30 G31 CCLK START
 
 * PULSE TAPS
-* Every pulse sees 5.4 um of extra gate in this block, to keep the phases
+* Every pulse sees 8.4 um of extra gate in this block, to keep the phases
 * matched.
-xtap0 P0 p0_n VDDD VSS branch_sequencer_inv wn=1.8 wp=3.6
+xtap0 P0 p0_n VDDD VSS branch_sequencer_inv wn=2.8 wp=5.6            ; all of the P0 tap
 xtap0d p0_n p0_d VDDD VSS branch_sequencer_inv wn=0.6 wp=1.2
-xtap2 P2 p2_n VDDD VSS branch_sequencer_inv wn=1.6 wp=3.2
+xtap2 P2 p2_n VDDD VSS branch_sequencer_inv wn=1.6 wp=3.2            ; with xrun and xset
 
 * RESET RELEASE
 * One latch open during P2 frees both rings. The next shifts are ring A on P3
 * and then ring B on P1, so both rings leave reset in the same cycle wherever
-* RST falls.
+* RST falls. Ring B then holds the ring A preset at the first P2 whatever
+* START2 is, so START2 is not needed here.
 xirst RST rst_n VDDD VSS branch_sequencer_inv
 xrun VDDD P2 p2_n rst_n run run_n VDDD VSS branch_sequencer_latch_clear wtn=0.6 wtp=1 wnd=2 wpd=2 wn=2 wp=4  ; 11 load gates and the enables
 
@@ -144,10 +135,10 @@ xdec7 PRE2 PRE1 PRE0 dec7_n VDDD VSS branch_sequencer_nand3
 * RING ENABLES
 * Ring A opens on P3 and ring B on P1. While the rings are in reset ring A
 * is loaded from the decoder and ring B stays open, so it copies ring A.
-xena P3 hold_window_n run ena_g VDDD VSS branch_sequencer_nand3 wn=2 wp=1.6
+xena P3 hold_window_n run ena_g VDDD VSS branch_sequencer_nand3 wn=2 wp=1.6  ; part of the P3 tap
 xenai ena_g ena VDDD VSS branch_sequencer_inv wn=2 wp=4           ; 8 latch clock gates and wire
 xenan ena ena_n VDDD VSS branch_sequencer_inv wn=2 wp=4
-xenb P1 run_n enb_g VDDD VSS branch_sequencer_nor2 wn=1.8 wp=3.6
+xenb P1 run_n enb_g VDDD VSS branch_sequencer_nor2 wn=2.8 wp=5.6    ; all of the P1 tap
 xenbi enb_g enb VDDD VSS branch_sequencer_inv wn=2 wp=4           ; 11 latch clock gates and wire
 xenbn enb enb_n VDDD VSS branch_sequencer_inv wn=2 wp=4
 
@@ -230,14 +221,18 @@ xckb ra4 rb4 ra5 cclk_b VDDD VSS branch_sequencer_nor3
 xck cclk_a cclk_b CCLK VDDD VSS branch_sequencer_nand2 wn=0.6 wp=0.6
 
 * START
-* ARM is retimed by two flops on P0, so it settles 500 ps before the slot 30
-* and 31 pulses that set the start latch. ARM low clears it at once.
+* ARM is retimed by two flops on P0, so it settles 500 ps before slots 30 and
+* 31. The qualifiers come from ring A bit 7 for slot 30 and ring B bit 7 for
+* slot 31, both settled a slot or more ahead, so the pulse itself sets the
+* NAND latch about two gates after the slot begins. ARM low clears it.
 xarm1 ARM p0_d p0_n arm1 arm1_b VDDD VSS branch_sequencer_dff
 xarm2 arm1 p0_d p0_n arm_r arm_r_n VDDD VSS branch_sequencer_dff
 xisel SEL sel_n VDDD VSS branch_sequencer_inv
-xsel G30 sel_n G31 SEL start_ck_n VDDD VSS branch_sequencer_aoi22 wn=1 wp=2
-xseli start_ck_n start_ck VDDD VSS branch_sequencer_inv wn=0.6 wp=1.2
-xstart VDDD start_ck start_ck_n arm_r START start_n VDDD VSS branch_sequencer_latch_clear wtn=0.6 wtp=1 wnd=1.2 wpd=1.2 wn=2 wp=4  ; two line enables, about 20 fF
+xsel0 ra7_b SEL arm_r_n slot30_en VDDD VSS branch_sequencer_nor3
+xsel1 rb7_b sel_n arm_r_n slot31_en VDDD VSS branch_sequencer_nor3
+xset P2 slot30_en P3 slot31_en start_set_n VDDD VSS branch_sequencer_aoi22 wn=1 wp=2  ; part of the P2 and P3 taps
+xstart start_set_n start_n START VDDD VSS branch_sequencer_nand2 wn=2 wp=4  ; two line enables, about 20 fF
+xstartn arm_r START start_n VDDD VSS branch_sequencer_nand2
 
 * WIRING
 cw_p0 P0 VSS 15f  ; estimated wire

@@ -15,8 +15,8 @@ xp2 out d VDDD VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 p
 
 * BIAS
 xbias IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; 20 uA diode, long channel for matching
-xtailp tailp IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 80 uA, 4x the diode
-xtailn tailn IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtailp tailp IB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; 60 uA, 3x the diode
+xtailn tailn IB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * AMPLIFIERS
 * Two identical amplifiers with swapped inputs. A rising edge of CK and a rising
@@ -25,11 +25,13 @@ xampp CLKP CLKN tailp outp VDDD VSS clock_receiver_amp
 xampn CLKN CLKP tailn outn VDDD VSS clock_receiver_amp
 
 * CONVERTERS
-xcp1 outp cp1 VDDD VSS clock_receiver_inv wn=0.6 wp=1.2      ; light load on the amplifier output
-xcp2 cp1 cp2 VDDD VSS clock_receiver_inv wn=2 wp=4
-xcp3 cp2 CK VDDD VSS clock_receiver_inv wn=6 wp=12            ; about 80 fF of lines, divider and wire
-xcn1 outn cn1 VDDD VSS clock_receiver_inv wn=0.6 wp=1.2
-xcn2 cn1 cn2 VDDD VSS clock_receiver_inv wn=2 wp=4
-xcn3 cn2 CKB VDDD VSS clock_receiver_inv wn=6 wp=12
+* The first inverter switches near the middle of the amplifier swing (about
+* 0.4 V to VDDD), which sets the duty cycle close to 50 %.
+xcp1 outp cp1 VDDD VSS clock_receiver_inv wn=0.42 wp=1.6
+xcp2 cp1 cp2 VDDD VSS clock_receiver_inv wn=1 wp=2
+xcp3 cp2 CK VDDD VSS clock_receiver_inv wn=3 wp=6            ; about 60 fF of lines, divider and wire
+xcn1 outn cn1 VDDD VSS clock_receiver_inv wn=0.42 wp=1.6
+xcn2 cn1 cn2 VDDD VSS clock_receiver_inv wn=1 wp=2
+xcn3 cn2 CKB VDDD VSS clock_receiver_inv wn=3 wp=6
 
 .ends clock_receiver

@@ -1,10 +1,8 @@
-* fine_delay_line
-
 .subckt fine_delay_line_stage VDDD VSS IN SN OUT VBN VBP
-xmps ps VBP VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10  ; rising starve, ten DAC PMOS diode units, low saturation voltage
+xmps ps VBP VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8  ; rising starve, four times the DAC PMOS diode, short to keep the bias load small
 xmpi SN IN ps VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; switch, fully on soon after its sharp input
 xmni SN IN ns VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; switch
-xmns ns VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  ; falling starve, eight DAC NMOS diode units
+xmns ns VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  ; falling starve, four times the DAC NMOS diode
 cw SN VSS 0.3f  ; estimated wire
 xmrp OUT SN VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  ; restores a sharp edge for the next switch
 xmrn OUT SN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -54,14 +52,15 @@ xmgnb g qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 
 * STARVED STAGES
 * Each stage restores a sharp edge after its starved node, so every switch turns on at once and the
-* starve devices alone set the ramp. Both edges of every starved node are starved alike, so the duty
-* cycle only drifts with the mismatch of the two bias mirrors.
+* starve devices alone set the ramp. The inverter in the middle turns the second half over, so a
+* rise-fall imbalance of the stages stretches the pulses in one half and shrinks them in the other.
 xs1 VDDD VSS g s1 r1 VBN VBP fine_delay_line_stage
 xs2 VDDD VSS r1 s2 r2 VBN VBP fine_delay_line_stage
 xs3 VDDD VSS r2 s3 r3 VBN VBP fine_delay_line_stage
 xs4 VDDD VSS r3 s4 r4 VBN VBP fine_delay_line_stage
 xs5 VDDD VSS r4 s5 r5 VBN VBP fine_delay_line_stage
-xs6 VDDD VSS r5 s6 r6 VBN VBP fine_delay_line_stage
+xim VDDD VSS r5 m fine_delay_line_inv
+xs6 VDDD VSS m s6 r6 VBN VBP fine_delay_line_stage
 xs7 VDDD VSS r6 s7 r7 VBN VBP fine_delay_line_stage
 xs8 VDDD VSS r7 s8 r8 VBN VBP fine_delay_line_stage
 xs9 VDDD VSS r8 s9 r9 VBN VBP fine_delay_line_stage
@@ -113,10 +112,8 @@ xl10d VDDD VSS s10 F1 f1b fine_delay_line_load
 xl10e VDDD VSS s10 F6 f6b fine_delay_line_load
 
 * OUTPUT BUFFER
-xmb1p ob r10 VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmb1n ob r10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmb2p OUT ob VDDD VDDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  ; drives about 15 fF
-xmb2n OUT ob VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmb2p OUT r10 VDDD VDDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  ; drives about 15 fF
+xmb2n OUT r10 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 cwo OUT VSS 2f  ; estimated wire
 
 .ends fine_delay_line

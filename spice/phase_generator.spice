@@ -12,13 +12,6 @@ xpa y a VDDD VDDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp
 xpb y b VDDD VDDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends phase_generator_nand2
 
-.subckt phase_generator_nor2 a b y VDDD VSS wn=0.42 wp=0.84
-xna y a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xnb y b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xpa y a mid VDDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpb mid b VDDD VDDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends phase_generator_nor2
-
 * Input a is next to the output, so the late-arriving clock goes there.
 .subckt phase_generator_nand3 a b c y VDDD VSS wn=1 wp=1
 xna y a m1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -28,16 +21,6 @@ xpa y a VDDD VDDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp
 xpb y b VDDD VDDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xpc y c VDDD VDDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends phase_generator_nand3
-
-* y = not(a1 and a2 or b)
-.subckt phase_generator_aoi21 a1 a2 b y VDDD VSS wn=0.6 wp=1.2
-xna1 y a1 m VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xna2 m a2 VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xnb y b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xpa1 y a1 n VDDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpa2 y a2 n VDDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpb n b VDDD VDDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends phase_generator_aoi21
 
 * Transmission gate, on while en is high
 .subckt phase_generator_tg a b en enb VDDD VSS wn=0.42 wp=0.42
@@ -72,8 +55,8 @@ xgck CLK run_a clkg_n VDDD VSS phase_generator_nand2 wn=3 wp=2.5  ; about 18 fF 
 xgckb CLKB run_b clkbg_n VDDD VSS phase_generator_nand2 wn=3 wp=2.5
 xck clkg_n clkg VDDD VSS phase_generator_inv wn=2 wp=4               ; fast edge ends the pulses
 xckb clkbg_n clkbg VDDD VSS phase_generator_inv wn=2 wp=4
-xckd clkg_n clkg_d VDDD VSS phase_generator_inv wn=0.65 wp=1.3       ; slow edge starts them, sets the gap
-xckbd clkbg_n clkbg_d VDDD VSS phase_generator_inv wn=0.65 wp=1.3
+xckd clkg_n clkg_d VDDD VSS phase_generator_inv wn=0.72 wp=1.44      ; slow edge starts them, sets the gap
+xckbd clkbg_n clkbg_d VDDD VSS phase_generator_inv wn=0.72 wp=1.44
 
 * FIRST CLK EDGE
 * run_b rises on the first gated CLK pulse. It frees the master and the CLKB
@@ -83,18 +66,20 @@ xdummy1 VSS VSS clkbg clkbg_n VDDD VSS phase_generator_tg                ; match
 xdummy2 VSS VSS clkbg_n clkbg VDDD VSS phase_generator_tg
 
 * DIVIDER
-* Slave opens while CLK is high, master while CLKB is high. The master output
-* is forced to START2 until the first CLK edge.
+* Slave opens while CLK is high, master while CLKB is high. Until the first CLK
+* edge the master is closed and its feedback path carries the complement of
+* START2 instead of its own output, so M = START2 without a gate in the loop.
 xsin m xs clkg clkg_n VDDD VSS phase_generator_tg wn=0.6 wp=0.6
 xsi1 xs s_n VDDD VSS phase_generator_inv wn=0.6 wp=1.2
 xsi2 s_n s VDDD VSS phase_generator_inv wn=0.6 wp=1.2
 xsfb s xs clkg_n clkg VDDD VSS phase_generator_tg
 xmin s xm clkbg clkbg_n VDDD VSS phase_generator_tg wn=0.6 wp=0.6
-xmaoi xm mset_n mclr m VDDD VSS phase_generator_aoi21 wn=0.8 wp=1.6
-xmi m m_n VDDD VSS phase_generator_inv wn=0.6 wp=1.2
-xmfb m_n xm clkbg_n clkbg VDDD VSS phase_generator_tg
-xmset run_b_n START2 mset_n VDDD VSS phase_generator_nand2 wn=0.42 wp=0.42
-xmclr run_b START2 mclr VDDD VSS phase_generator_nor2
+xmi1 xm m VDDD VSS phase_generator_inv wn=0.8 wp=1.6
+xmi2 m m_n VDDD VSS phase_generator_inv wn=0.6 wp=1.2
+xmfb mfb xm clkbg_n clkbg VDDD VSS phase_generator_tg
+xmrun m_n mfb run_b run_b_n VDDD VSS phase_generator_tg
+xmpre start2_n mfb run_b_n run_b VDDD VSS phase_generator_tg
+xis2 START2 start2_n VDDD VSS phase_generator_inv
 
 * PULSE GATES
 xg0 clkg_d clkg m_n p0_n VDDD VSS phase_generator_nand3 wn=3 wp=2  ; 3-high stack into the driver input

@@ -101,3 +101,11 @@ def test_peak_to_peak_in_both_orders():
     assert tone.peak_to_peak([0.05, -0.3, 0.1]) == pytest.approx(0.4)
     with pytest.raises(tone.MeasureError):
         tone.peak_to_peak([0.2])
+
+
+def test_window_may_end_at_the_last_sample(time):
+    vin = carrier(time)
+    vout = carrier(time, delay=1.3e-9)
+    stop = time[-1]
+    measured, _ = tone.code_delay(time, vin, vout, FREQUENCY, (stop - 10.5e-9, stop), 3.5e-9, MARKER)
+    assert measured == pytest.approx(1.3e-9, abs=0.3e-12)

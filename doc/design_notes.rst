@@ -1,0 +1,55 @@
+Design notes
+============
+
+Each design failure met while building the first whole circuit is kept here
+in a few lines, with its cause and the fix taken. Failures met inside one
+block while it was brought up on its own bench are kept with that block's
+notes, included at the end.
+
+Integration
+-----------
+
+Summing-node pole far below 1.1 GHz
+   The plan put one pole near 1.1 GHz on the summing node. With a 34 um2
+   follower at 55 uA and the drains of 32 enable switches on one node, the
+   first cut placed it near 150 MHz, and the chain gain at 1 GHz was -14 dB.
+   A current sink on the summing node did not help, because all of its
+   current passed through the enable switch. Each branch now has its own
+   boost source, switched on with its release enable, so only the released
+   follower carries about 220 uA. The follower went to 20 um2 (about 1.3 mV
+   offset sigma, inside the spur budget) and each hold node got a half-size
+   dummy switch. The pole rose to about 420 MHz and the gain to -6 dB. The
+   noise row is still missed, see the pending list.
+
+Fine delay line at 2 GHz
+   A fine line must move its rising edge by 7.8 ps a unit while it carries a
+   2 GHz clock, so every starved node has to finish its swing inside a 250 ps
+   half-period. The first cut (ten starved stages, each with a restoring
+   inverter, transmission-gate MIM units) passes pulses at F = 0 with a t0 of
+   about 1.1 ns at tt, but loses them with 31 or more units on, so the replica
+   of 64 units never runs and the search cannot work. Its load groups were
+   also drawn with ``m=`` on a subcircuit that holds a MIM capacitor, which in
+   ngspice multiplies the switches but not the plate, so the nodes carried
+   fewer units than drawn. A replica of 32 units on CKB, compared with main
+   line A on CK at F = 0, balances at 32 units per half clock period, one slot,
+   and halves the load. Lines of four and six stages built for it still lost
+   their pulses above about 8 units at tt, with t0 near 0.75 ns. The next
+   candidates are self-resetting stages that starve only the rising edge, and
+   an F = 0 copy of the line on the sample clock to take t0 out of the release
+   latency. Until then the fine lines, the search and the boundary rows are
+   open, and the top netlist keeps the first cut.
+
+Simulation cost of the whole circuit
+   The whole circuit has about 2,900 transistors with the kit's standard
+   cells. With a 5 ps largest step it ran at about 36 s of CPU per simulated
+   ns at tt, and the operating point alone took about a minute. A 20 ps
+   largest step, with the truncation error still setting the step at every
+   edge, brought it to about 17 s per ns. A whole-circuit group of seven
+   codes still needs about 150 ns, about 40 minutes of CPU at tt.
+
+Phase generator at ss_cold
+   At ss, 1.62 V, -40 C the divider latches and pulse gates of the phase
+   generator are too slow for 2 GHz. The pulses reach only about 1.3 V, pulses
+   go missing and the sequence breaks. Stronger or low-threshold devices in
+   the divider and less load on the gated clocks are the next step. Every
+   ss_cold row is open until then.
