@@ -55,10 +55,13 @@ rtl-test:
 	vvp -n build/rtl/tb_ctrl | tee build/rtl/tb_ctrl.log
 	grep -Eq '^[0-9]+ passed, 0 failed$$' build/rtl/tb_ctrl.log
 
-# The detector's balance point is a recorded figure and gates nothing.
+# The detector's balance point is a recorded measurement for the design review
+# and gates nothing.
 detector:
 	@for corner in tt ss_cold; do \
-	    signoff sim $(CONFIG) detector --corner $$corner | grep -E 'balance_ps' | sed "s/^/$$corner: /"; \
+	    line=$$(signoff sim $(CONFIG) detector --corner $$corner | grep -o 'balance_ps=[-+0-9.e]*') \
+	        || { echo "detector deck failed at $$corner"; exit 1; }; \
+	    echo "detector balance point at $$corner (recorded, gates nothing): $$line"; \
 	done
 
 # MAIN JOBS

@@ -29,8 +29,10 @@ Runs marked *with its part* arrive together with the part they test.
      - A follower sized for 1 mV with the kit's low-threshold PMOS needs about
        119 um2 and, switched at release, lifts the hold node out of headroom.
      - Blocks the product
-     - pfet_01v8 follower of at least 34 um2, biased all the time, enabled by a
-       series switch only. 500 fF hold capacitor.
+     - pfet_01v8 follower biased all the time, enabled by a series switch only,
+       500 fF hold capacitor. The follower is 20 um2 (about 1.3 mV offset
+       sigma), smaller than the plan's 34 um2, because the summing pole needed
+       less capacitance (see the design notes).
      - Follower levels at ss_cold from the signal-path block bench now. The
        spur bench with two mismatch samples per corner comes *with its part*
        (the model).
@@ -92,3 +94,53 @@ Runs marked *with its part* arrive together with the part they test.
      - Cannot be verified as planned
      - The drawn core gets its own configuration of kind analog.
      - *With its part* (the drawn core)
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan found four more cases. None was simulated by the
+review. Each was checked against the circuit as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - A reset released between the two sample rings' shift times leaves them
+       one branch apart, so phases 2 and 3 are 1 ns late until the next reset
+       and the spur at 1.0625 GHz rises to about -17 dBc.
+     - Misses a row
+     - RSTN resets the sample generator and sequencer directly. The generator
+       releases its own reset on a clock edge, and one latch open during P2
+       frees both rings, so they leave reset in the same cycle.
+     - ``reset`` bench and its row ``reset_alignment`` (reset released at
+       505 ps and at 905 ps into the cycle)
+   * - 12
+     - The timing bench has no mismatch, while replica, detector and
+       release-line mismatch make up more than half of the boundary budget.
+     - Misses a row
+     - None yet. The timing bench must repeat the search for each fixed-seed
+       mismatch sample and report the worst result.
+     - Open, on the pending list
+   * - 13
+     - A load during the search or during a restart had no defined result,
+       and LOAD had no timing.
+     - Risk
+     - LOAD is asynchronous and synchronised by two flip-flops. It must be high
+       for at least 8 ns, with CODE and GAIN stable until 16 ns after it rises.
+       The latest load received during the search or a restart is kept and
+       applied when that ends.
+     - Directed controller test (``make rtl-test``), loads during the search
+   * - 14
+     - The model leaves out track memory, so its spur reads about 1.8 dB too
+       good at ss_cold and cancellation misses about 1 ns of group delay.
+     - Misses a row
+     - The model must carry the previous-sample term of the held value, with
+       its coefficient from a block run at the same corner, for both spur and
+       cancellation.
+     - With its part (the model), on the pending list

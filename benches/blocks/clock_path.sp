@@ -176,6 +176,14 @@ let release_b_step_5_6_ps = (b6 - b5)*1e12
 let release_b_step_6_7_ps = (b7 - b6)*1e12
 let release_b_step_7_8_ps = (b8 - b7)*1e12
 
+* WORST SLOT STEP OVER BOTH RELEASES
+let ring_step_error_ps = 0
+foreach step release_a_step_4_5_ps release_a_step_5_6_ps release_a_step_6_7_ps release_a_step_7_8_ps release_b_step_4_5_ps release_b_step_5_6_ps release_b_step_6_7_ps release_b_step_7_8_ps
+  let error = abs($step - 250)
+  let ring_step_error_ps = error*(error gt ring_step_error_ps) + ring_step_error_ps*(error le ring_step_error_ps)
+end
+echo "ring_step_error_ps = $&ring_step_error_ps"
+
 echo "RESULTS"
 print ck_skew_ps ck_duty_percent
 print p0_width_ps p1_width_ps p2_width_ps p3_width_ps
