@@ -23,10 +23,10 @@ from measure import tone, waves  # noqa: E402
 
 K_MAX = 27
 GROUPS = 4
-STEP_INTERVAL = 15e-9         # load to load within a group
+STEP_INTERVAL = 16e-9         # load to load within a group
 FIRST_LOAD = 14e-9
 FIRST_DWELL = 50e-9           # first load to the first step: reset, restart and a window
-HOLD_SETTLE = 4e-9            # hold toggle to a clean new code
+HOLD_SETTLE = 6e-9            # hold toggle to a clean new code, past the held cycle
 HOLD_LEAD = 1e-9              # the old code holds this long after a toggle
 RESTART_SETTLE = 3e-9         # start marker to a clean first code
 CONTROLLER_POWER_MW = 0.5     # budget; d_cosim does not simulate the controller's power

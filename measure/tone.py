@@ -103,17 +103,19 @@ def code_delay(time, vin, vout, frequency, window, input_dip, marker_period,
     output_dip = find_dip(time, vout, frequency, start, stop)
     marker_delay = (output_dip - input_dip) % marker_period
 
+    # Clean periods are taken from the end of the window, furthest from the
+    # code change that opens it.
     clear = 1.5 * period
     phasors = []
-    cursor = start
-    while cursor + period <= stop + 1e-15 and len(phasors) < clean_periods:
+    cursor = stop - period
+    while cursor >= start - 1e-15 and len(phasors) < clean_periods:
         middle = cursor + period / 2
         offset = (middle - output_dip + marker_period / 2) % marker_period - marker_period / 2
         if abs(offset) >= clear:
             phasors.append(phasor(time, vout, frequency, cursor))
-            cursor += period
+            cursor -= period
         else:
-            cursor += period / 4
+            cursor -= period / 4
     if len(phasors) < clean_periods:
         raise MeasureError("too few carrier periods clear of the marker in the window")
     output = np.mean(phasors)

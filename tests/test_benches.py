@@ -20,8 +20,8 @@ def test_code_windows_follow_start_and_hold_toggles():
     spans = whole.windows(time, hold, start, VDDD, time[-1])
     edge = 15e-12
     expected = [(40e-9 + edge + 3e-9, 60e-9 + edge + 1e-9),
-                (60e-9 + edge + 4e-9, 74e-9 + edge + 1e-9),
-                (74e-9 + edge + 4e-9, time[-1])]
+                (60e-9 + edge + 6e-9, 74e-9 + edge + 1e-9),
+                (74e-9 + edge + 6e-9, time[-1])]
     assert np.allclose(spans, expected, atol=0.1e-12)
 
 
