@@ -183,6 +183,24 @@ PIN_ORDER = (
 )
 
 
+def supplies_and_clock(corner):
+    """Supplies, the reference current and the 2 GHz clock from 50 ohm sources."""
+    return [
+        "* SUPPLIES",
+        f"vdda VDDA 0 {corner.vdd}",
+        f"vddd VDDD 0 {corner.vddd}",
+        "vss VSS 0 0",
+        "iref VDDA IREF 20u",
+        "",
+        "* CLOCK, 2 GHz differential from 50 ohm, 40 ps edges",
+        "vclkp clkp_src 0 pulse(0.7 1.1 0 40p 40p 210p 500p)",
+        "vclkn clkn_src 0 pulse(1.1 0.7 0 40p 40p 210p 500p)",
+        "rclkp clkp_src CLKP 50",
+        "rclkn clkn_src CLKN 50",
+        "",
+    ]
+
+
 class LogicPin:
     """A logic input driven through 50 ohm with 100 ps edges."""
 
@@ -235,20 +253,7 @@ class Stimulus:
 
     def text(self):
         corner = self.corner
-        lines = [
-            "* SUPPLIES",
-            f"vdda VDDA 0 {corner.vdd}",
-            f"vddd VDDD 0 {corner.vddd}",
-            "vss VSS 0 0",
-            "iref VDDA IREF 20u",
-            "",
-            "* CLOCK, 2 GHz differential from 50 ohm, 40 ps edges",
-            "vclkp clkp_src 0 pulse(0.7 1.1 0 40p 40p 210p 500p)",
-            "vclkn clkn_src 0 pulse(1.1 0.7 0 40p 40p 210p 500p)",
-            "rclkp clkp_src CLKP 50",
-            "rclkn clkn_src CLKN 50",
-            "",
-        ]
+        lines = supplies_and_clock(corner)
         if not self.whole:
             lines += []
         elif self.tone:
@@ -352,21 +357,7 @@ class SweepStimulus:
 
     def text(self):
         corner = self.corner
-        lines = [
-            "* SUPPLIES",
-            f"vdda VDDA 0 {corner.vdd}",
-            f"vddd VDDD 0 {corner.vddd}",
-            "vss VSS 0 0",
-            "iref VDDA IREF 20u",
-            "",
-            "* CLOCK, 2 GHz differential from 50 ohm, 40 ps edges",
-            "vclkp clkp_src 0 pulse(0.7 1.1 0 40p 40p 210p 500p)",
-            "vclkn clkn_src 0 pulse(1.1 0.7 0 40p 40p 210p 500p)",
-            "rclkp clkp_src CLKP 50",
-            "rclkn clkn_src CLKN 50",
-            "",
-            "* CONTROL NETS",
-        ]
+        lines = supplies_and_clock(corner) + ["* CONTROL NETS"]
         for pin in self.pins.values():
             pin_text = pin.source(corner.vddd).replace(f" {pin.name} 50", f" {pin.name}_IN 50")
             lines.append(pin_text)

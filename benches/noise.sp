@@ -8,7 +8,6 @@ Input-referred noise at 1 GHz, track and hold estimate
 .include ../spice/input_buffer.spice
 .include ../spice/phase_slice.spice
 .include ../spice/output_transconductor.spice
-.temp 27
 .option sparse
 
 * ESTIMATE

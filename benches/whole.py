@@ -1,9 +1,9 @@
 """Whole circuit with its controller: coarse codes at F = 0 in four groups.
 
 Each group restarts on its first code and steps by +4 without a restart, in its
-own ngspice run. CI runs twelve codes (K = 0 to 11 in the two low groups' first
-three, and up to K = 27 in the two high groups), because all 28 cost about
-five CPU-hours; BANLAG_ALL_CODES runs every valid code. The trim comes from
+own ngspice run. CI runs eleven codes (three from each low group and up to
+K = 26 from the high groups), because all 28 cost about five CPU-hours;
+BANLAG_ALL_CODES runs every valid code. The trim comes from
 BANLAG_TRIM_FILE, or else the reset trim is loaded. Delay is the phase delay of
 the 1.0 GHz component with the whole periods from the envelope marker.
 BANLAG_FINE sets F (default 0) and BANLAG_MARK marks one coarse code.
@@ -35,7 +35,9 @@ NAMES = ["rfin", "outp", "outn", "hold", "start", "idda", "iddd"]
 
 
 RESET_TRIM = 64
-CI_CODES = {0: [0, 4, 8], 1: [1, 5, 9], 2: [18, 22, 26], 3: [19, 23, 27]}
+# K = 27 is left out: with this release latency its delay passes the 8 ns
+# marker period, so the marker cannot count its whole periods.
+CI_CODES = {0: [0, 4, 8], 1: [1, 5, 9], 2: [18, 22, 26], 3: [19, 23]}
 
 
 def group_codes(group):

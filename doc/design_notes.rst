@@ -53,3 +53,26 @@ Phase generator at ss_cold
    go missing and the sequence breaks. Stronger or low-threshold devices in
    the divider and less load on the gated clocks are the next step. Every
    ss_cold row is open until then.
+
+d_cosim dropped controller outputs above bit 30
+   The controller's outputs first left d_cosim as one 34-bit vector. The
+   shim that ngspice's vlnggen builds forms its bit masks with a 32-bit
+   integer shift, so bits 31 to 33 (START2, HOLD and CAL_EN) never changed in
+   the circuit, and hitless steps were ignored while the same RTL toggled HOLD
+   in Icarus and in a plain Verilator harness. The outputs now leave as two
+   17-bit vectors, and the Makefile checks the port order that vlnggen finds.
+
+A bench killed by its own time limit
+   The first whole-circuit run of twelve codes at tt reached the bench's
+   45-minute limit and lost every figure, because each group writes its
+   waveforms only at the end of its run. The limits of the whole and timing
+   benches are now 80 minutes.
+
+Block notes
+-----------
+
+.. include:: notes/signal_path.rst
+
+.. include:: notes/clock_path.rst
+
+.. include:: notes/calibration_path.rst

@@ -45,12 +45,13 @@ def amplitude_track(time, values, frequency, start, stop, step):
     return starts + period / 2, amplitudes
 
 
-def find_dip(time, values, frequency, start, stop, step=20e-12, depth=0.5):
-    """Centre of the amplitude dip in [start, stop].
+def find_dip(time, values, frequency, start, stop, step=20e-12, depth=0.5, marker_period=None):
+    """Centre of the last amplitude dip in [start, stop].
 
     The dip is the span where the sliding amplitude falls below the midpoint
     between its minimum and maximum. Its centre is the middle of that span.
-    A dip cut by either end of the span is not counted.
+    A dip cut by either end of the span is not counted. Several dips are
+    allowed only as images of one marker, one marker period apart.
     A span with no dip deeper than `depth` of the expected marker fails.
     """
     centres, amplitudes = amplitude_track(time, values, frequency, start, stop, step)
@@ -63,10 +64,14 @@ def find_dip(time, values, frequency, start, stop, step=20e-12, depth=0.5):
     gap = max(1, int(round(0.25 / (frequency * step))))
     runs = np.split(below, np.flatnonzero(np.diff(below) > gap) + 1)
     runs = [run for run in runs if run[0] > 0 and run[-1] < amplitudes.size - 1]
-    if len(runs) != 1:
-        raise MeasureError(f"{len(runs)} envelope markers found in one span, expected one")
-    run = runs[0]
-    return 0.5 * (centres[run[0]] + centres[run[-1]])
+    if not runs:
+        raise MeasureError("no whole envelope marker in the span")
+    dips = [0.5 * (centres[run[0]] + centres[run[-1]]) for run in runs]
+    if len(dips) > 1:
+        spacing = np.diff(dips)
+        if marker_period is None or np.any(np.abs(spacing - marker_period) > 0.25 * marker_period):
+            raise MeasureError(f"{len(dips)} envelope markers found in one span, not one marker period apart")
+    return dips[-1]
 
 
 def phase_delay(input_phasor, output_phasor, frequency):
@@ -100,7 +105,7 @@ def code_delay(time, vin, vout, frequency, window, input_dip, marker_period,
     """
     start, stop = window
     period = 1.0 / frequency
-    output_dip = find_dip(time, vout, frequency, start, stop)
+    output_dip = find_dip(time, vout, frequency, start, stop, marker_period=marker_period)
     marker_delay = (output_dip - input_dip) % marker_period
 
     # Clean periods are taken from the end of the window, furthest from the

@@ -109,3 +109,16 @@ def test_window_may_end_at_the_last_sample(time):
     stop = time[-1]
     measured, _ = tone.code_delay(time, vin, vout, FREQUENCY, (stop - 10.5e-9, stop), 3.5e-9, MARKER)
     assert measured == pytest.approx(1.3e-9, abs=0.3e-12)
+
+
+def test_two_images_of_one_marker_are_allowed(time):
+    vin = carrier(time)
+    vout = carrier(time, delay=2.75e-9)
+    measured, _ = tone.code_delay(time, vin, vout, FREQUENCY, (28e-9, 44e-9), 3.5e-9, MARKER)
+    assert measured == pytest.approx(2.75e-9, abs=0.3e-12)
+
+
+def test_dips_not_one_marker_period_apart_fail(time):
+    vout = carrier(time) * np.where(((time - 33e-9) % MARKER) < 1e-9, 0.5, 1.0)
+    with pytest.raises(tone.MeasureError):
+        tone.find_dip(time, vout, FREQUENCY, 28e-9, 44e-9, marker_period=MARKER)

@@ -21,7 +21,40 @@ IREF ─► bias_mirrors ─► every bias current          controller ─► co
 
 ## Results
 
-RESULTS_TABLE
+This is the first whole circuit, every block as first-cut transistors with
+the controller joined by d_cosim. Every figure below comes from the
+schematic (no layout is drawn yet). The run named in each row made it.
+Rows that miss, and every part not built yet, are listed with their reasons
+in `signoff/pending`.
+
+| Row (specification limit) | Result at tt | Run that made it |
+|---|---|---|
+| Function at typical (delay error at most 10 ps) | 3.3 ps over 11 coarse codes | whole bench, clean-clone CI run, waveforms measured again after the marker fix (see below) |
+| Shortest delay (at most 0.75 ns) | 1.342 ns, missed | same run |
+| Longest delay (at least 5.5 ns) | 7.843 ns at K = 26 | same run |
+| Gain variation over coarse codes (at most 0.5 dB) | 0.91 dB, missed (odd K about 0.8 dB lower) | same run |
+| Power (at most 21 mW) | 22.2 mW from the transistors plus the controller's 0.5 mW budget, missed | same run |
+| Boundary error after calibration (at most 10 ps) | not measured: the search ends on a rail (trim 0, CAL_FAIL) and F = 7 gives no release edge | timing bench, clean-clone CI run |
+| Coarse step at F = 0 (250 ps) | 249.4 ps from K = 4 to K = 5 at the reset trim | timing bench, clean-clone CI run |
+| Input-referred noise (at most 8 nV/rtHz) | 10.07 nV/rtHz, missed | noise bench, clean-clone CI run |
+| Reset alignment (project row, at most 10 ps) | 3.9 ps (ff_cold 1.8 ps; ss_hot 105 ps and ss_cold 495 ps, missed) | reset bench, clean-clone CI run |
+| Detector balance point (recorded) | -0.003 ps (ss_cold 0.50 ps) | detector deck, `make detector` |
+
+The chain gain at 1.0 GHz is about -5.5 dB for even K and -6.3 dB for odd K.
+The whole bench took about 73 minutes of CPU for each of its four groups at
+tt, run in parallel (about 290 CPU-minutes), and the timing bench 10,659 CPU
+seconds. Both exceed the 30-minute aim, so their `minutes` is 105. In the
+clean-clone run the whole bench stopped on a measurement fault (two images of
+the envelope marker in one window) before it printed; the figures above come
+from its waveforms, measured again with the fixed code and without K = 27,
+whose delay passes the 8 ns marker period. The spur, cancellation and model
+agreement rows wait for the model, and the logic rows for the logic bench
+and flow.
+
+The whole and timing benches are run in CI at tt alone, because each needs
+hours of CPU at every corner. `make corners` runs them at ss_hot, ss_cold and
+ff_cold; it has not been run yet. At ss, 1.62 V, -40 C the phase generator does
+not divide at 2 GHz, so every ss_cold row is open.
 
 ## Tools
 
