@@ -36,7 +36,7 @@ in `signoff/pending`.
 | Power (at most 21 mW) | 22.2 mW from the transistors plus the controller's 0.5 mW budget, missed | same run |
 | Boundary error after calibration (at most 10 ps) | not measured: the search ends on a rail (trim 0, CAL_FAIL) and F = 7 gives no release edge | timing bench, clean-clone CI run |
 | Coarse step at F = 0 (250 ps) | 249.4 ps from K = 4 to K = 5 at the reset trim | timing bench, clean-clone CI run |
-| Input-referred noise (at most 8 nV/rtHz) | 10.07 nV/rtHz, missed | noise bench, clean-clone CI run |
+| Input-referred noise (at most 8 nV/rtHz) | 10.07 nV/rtHz, missed (ss_hot 13.92) | noise bench, clean-clone CI run (ss_hot: `signoff sim signoff/banlag.toml noise --corner ss_hot` after the deck's own temperature was removed) |
 | Reset alignment (project row, at most 10 ps) | 3.9 ps (ff_cold 1.8 ps; ss_hot 105 ps and ss_cold 495 ps, missed) | reset bench, clean-clone CI run |
 | Detector balance point (recorded) | -0.003 ps (ss_cold 0.50 ps) | detector deck, `make detector` |
 
