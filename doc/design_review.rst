@@ -53,9 +53,10 @@ Runs marked *with its part* arrive together with the part they test.
    * - 5
      - The whole-circuit bench as first planned needed about an hour a corner.
      - Cannot be verified as planned
-     - Fine boundaries move to the ``timing`` bench. The ``whole`` bench runs the
-       search on the calibration path, then four groups of coarse codes with the
-       trim loaded.
+     - Fine boundaries move to the ``timing`` bench, which also runs the
+       search. The ``whole`` bench runs four groups of coarse codes with a
+       loaded trim. It still needs about 290 CPU-minutes at tt for eleven codes,
+       so CI runs it at tt alone (see the pending list).
      - ``whole`` bench prints its CPU seconds at every corner
    * - 6
      - A sense-amplifier flip-flop as detector balances tens of ps away from

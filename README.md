@@ -15,7 +15,7 @@ RFIN ─► input_buffer ─bus─► phase_slice x4 (8 branches each) ─sum─
                               ▲ 32 sample gates     ▲ 32 release enables
 CLKP/N ─► clock_receiver ─CK,CKB─┬─► phase_generator S ─► branch_sequencer S ──┘   (free running)
                                  ├─► fine_delay_line A, B (CK or CKB by K[0]) ─► phase_generator R ─► branch_sequencer R
-                                 └─► fine_delay_line replica (CKB, 32 units) ─► phase_detector ─► controller ─► bias_dac
+                                 └─► fine_delay_line replica (CK, all units) ─► phase_detector ─► controller ─► bias_dac
 IREF ─► bias_mirrors ─► every bias current          controller ─► codes, trim, release start and hold
 ```
 
