@@ -135,14 +135,6 @@ def run_decks(decks, jobs):
         return list(pool.map(one, [path for path, _ in decks]))
 
 
-def printed(log, name):
-    """The last value printed as `name = number` in a log."""
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
-    if not found:
-        raise BenchError(f"{name} was not printed")
-    return float(found[-1])
-
-
 def child_cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -254,15 +246,13 @@ class Stimulus:
     def text(self):
         corner = self.corner
         lines = supplies_and_clock(corner)
-        if not self.whole:
-            lines += []
-        elif self.tone:
+        if self.whole and self.tone:
             lines += [
                 "* TONE, -20 dBm at 1.0 GHz from 50 ohm, one-period dip every 8 ns",
                 f"vmarker marker 0 pulse(0 1 {MARKER_START} 1p 1p {1 / TONE_FREQUENCY - 2e-12} {MARKER_PERIOD})",
                 f"brf rf_src 0 v = 1.1 + {TONE_PEAK}*(1 - 0.5*v(marker))*sin(2*pi*{TONE_FREQUENCY}*time)",
             ]
-        else:
+        elif self.whole:
             lines += ["* QUIET INPUT", "vrf rf_src 0 1.1"]
         if self.whole:
             lines += [

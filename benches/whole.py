@@ -19,7 +19,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches import common  # noqa: E402
-from measure import tone, waves  # noqa: E402
+from measure import edges, tone, waves  # noqa: E402
 
 K_MAX = 27
 GROUPS = 4
@@ -74,8 +74,8 @@ def windows(time, hold, start, vddd, stop):
     """Code windows from the controller's hold toggles and the last start marker."""
     level = vddd / 2
     toggles = np.sort(np.concatenate([
-        measure_edges(time, hold, level, True), measure_edges(time, hold, level, False)]))
-    starts = measure_edges(time, start, level, True)
+        edges.crossings(time, hold, level, True), edges.crossings(time, hold, level, False)]))
+    starts = edges.crossings(time, start, level, True)
     if starts.size == 0:
         raise common.BenchError("the release side never started")
     first = starts[starts < (toggles[0] if toggles.size else stop)]
@@ -84,11 +84,6 @@ def windows(time, hold, start, vddd, stop):
     bounds = [first[-1] + RESTART_SETTLE] + [t + HOLD_SETTLE for t in toggles]
     ends = [t + HOLD_LEAD for t in toggles] + [stop]
     return list(zip(bounds, ends))
-
-
-def measure_edges(time, values, level, rising):
-    from measure import edges
-    return edges.crossings(time, values, level, rising)
 
 
 def main():

@@ -66,7 +66,7 @@ A bench killed by its own time limit
    The first whole-circuit run of twelve codes at tt reached the bench's
    45-minute limit and lost every figure, because each group writes its
    waveforms only at the end of its run. The limits of the whole and timing
-   benches are now 80 minutes.
+   benches are now 105 minutes.
 
 Block notes
 -----------
