@@ -68,22 +68,23 @@ detector:
 
 cal: ctrl $(PYTHON)
 	mkdir -p build/trim
-	BANLAG_TRIM_OUT=$(CURDIR)/build/trim/$(CORNER).txt signoff sim $(CONFIG) timing --corner $(CORNER)
+	BANLAG_TRIM_OUT=$(CURDIR)/build/trim/$(CORNER).txt signoff sim $(CONFIG) timing --corner $(CORNER) --samples 0
 	@grep -E '^(trim_code|cal_fail|fine_step_uncal_ps|fine_step_ps) =' build/signoff/banlag.sim.timing/spec/timing/$(CORNER)/command.log
 
 typ: ctrl $(PYTHON)
 	@test -f build/trim/tt.txt || $(MAKE) cal CORNER=tt
-	BANLAG_TRIM_FILE=$(CURDIR)/build/trim/tt.txt BANLAG_FINE=$$(( $(CODE) & 31 )) BANLAG_MARK=$$(( ($(CODE) >> 5) & 31 )) \
-	    signoff sim $(CONFIG) whole --corner tt
+	BANLAG_ALL_CODES=1 BANLAG_TRIM_FILE=$(CURDIR)/build/trim/tt.txt BANLAG_FINE=$$(( $(CODE) & 31 )) \
+	    BANLAG_MARK=$$(( ($(CODE) >> 5) & 31 )) signoff sim $(CONFIG) whole --corner tt
 	@sed -n '/^  K /,/^cpu_s/p' build/signoff/banlag.sim.whole/spec/whole/tt/command.log
 
-# The whole and timing benches at the corners that CI leaves out; the logs are
-# the record.
+# Every valid coarse code at the corners that CI runs on a few codes; the logs
+# are the record.
 corners: ctrl $(PYTHON)
 	mkdir -p build/corners
-	@for corner in ss_hot ss_cold ff_cold; do for bench in whole timing; do \
-	    BANLAG_ALL_CORNERS=1 signoff sim $(CONFIG) $$bench --corner $$corner 2>&1 | tee build/corners/$$bench.$$corner.log; \
-	done; done
+	@for corner in tt ss_hot ss_cold ff_cold; do \
+	    BANLAG_ALL_CODES=1 signoff sim $(CONFIG) whole --corner $$corner --out build/corners/$$corner 2>&1 \
+	        | tee build/corners/whole.$$corner.log; \
+	done
 
 # SIGN-OFF
 

@@ -1,10 +1,16 @@
 """Deck assembly and ngspice runs for the command benches."""
 
+import contextlib
+import fcntl
+import json
 import os
 import re
 import resource
 import subprocess
 import sys
+import tempfile
+import time
+import uuid
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -47,18 +53,6 @@ class Corner:
         self.temp = float(os.environ["SIGNOFF_TEMP"])
 
 
-# The whole and timing benches cost hours of CPU at every corner, so CI runs
-# them at tt alone; `make corners` sets BANLAG_ALL_CORNERS and runs the rest.
-CI_CORNERS = ("tt",)
-
-
-def require_ci_corner(corner, bench, cpu_hours):
-    if corner.name in CI_CORNERS or os.environ.get("BANLAG_ALL_CORNERS"):
-        return
-    fail(f"the {bench} bench is not run at {corner.name} in CI: it needs about {cpu_hours} "
-         f"CPU-hours here; make corners runs it")
-
-
 def kit_cells():
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
@@ -83,16 +77,9 @@ def controller_models(corner):
     ])
 
 
-def deck_head(corner, title):
-    return "\n".join([
-        f"* {title}",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {kit_cells()}",
-        f".include {TOP}",
-        controller_models(corner),
-        "",
-    ])
+# KLU, not the Sparse 1.3 solver that these runs otherwise get, ran the whole
+# circuit 2.4 times faster with the same delays to 0.01 ps (design notes).
+SOLVER = ".options klu"
 
 
 def sweep_head(corner, title):
@@ -102,15 +89,91 @@ def sweep_head(corner, title):
         f".include {corner.netlist}",
         f".include {kit_cells()}",
         f".include {TOP}",
+        SOLVER,
         "",
     ])
 
 
-def run_decks(decks, jobs):
-    """Run each (path, text) deck with ngspice in its own folder, `jobs` at once.
+def deck_head(corner, title):
+    return sweep_head(corner, title) + controller_models(corner) + "\n"
 
-    Returns the logs in order. A run that exits non-zero, or whose log shows an
-    error, raises.
+
+# Resident memory of one ngspice run at its peak, in GB. A run of the whole
+# circuit holds about 2.2 and peaks near 2.6, mostly from the kit's models.
+WHOLE_RUN_GB = 2.6
+CLOCK_RUN_GB = 2.0
+SMALL_RUN_GB = 0.8
+SYSTEM_GB = 7.0               # kept for the decks that signoff runs itself (reset, noise) and the system
+RUNS_FILE = Path(tempfile.gettempdir()) / "banlag-ngspice-runs.json"
+WAIT_POLL = 5.0
+
+
+def machine_budget():
+    """Cores and GB that the project's ngspice runs may hold at once on this machine."""
+    total = None
+    with open("/proc/meminfo") as handle:
+        for line in handle:
+            if line.startswith("MemTotal:"):
+                total = int(line.split()[1]) / 2**20
+    if total is None:
+        raise BenchError("/proc/meminfo has no MemTotal line")
+    return os.cpu_count() or 1, total - SYSTEM_GB
+
+
+@contextlib.contextmanager
+def run_slot(gigabytes):
+    """Hold one core and `gigabytes` of the machine's budget for an ngspice run.
+
+    Every bench process on the machine shares one table of runs under a file
+    lock, so benches that signoff starts side by side cannot start more runs
+    than the cores and the memory hold. Runs of processes that have ended are
+    dropped from the table.
+    """
+    cores, budget = machine_budget()
+    token = f"{os.getpid()}-{uuid.uuid4().hex}"
+    while True:
+        with _locked_runs() as runs:
+            held = sum(size for _, size in runs.values())
+            if not runs or (len(runs) < cores and held + gigabytes <= budget):
+                runs[token] = (os.getpid(), gigabytes)
+                break
+        time.sleep(WAIT_POLL)
+    try:
+        yield
+    finally:
+        with _locked_runs() as runs:
+            runs.pop(token, None)
+
+
+@contextlib.contextmanager
+def _locked_runs():
+    with open(RUNS_FILE.with_suffix(".lock"), "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            runs = json.loads(RUNS_FILE.read_text()) if RUNS_FILE.is_file() else {}
+        except ValueError:
+            runs = {}
+        runs = {token: tuple(entry) for token, entry in runs.items() if _alive(entry[0])}
+        yield runs
+        RUNS_FILE.write_text(json.dumps(runs))
+
+
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def run_decks(decks, gigabytes, progress=False):
+    """Run each (path, text) deck with ngspice in its own folder.
+
+    Each run takes a slot of `gigabytes` from the machine's budget, so all of
+    them may start at once when the machine is free. Returns the logs in
+    order. A run that exits non-zero, or whose log shows an error, raises.
     """
     for path, text in decks:
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -119,8 +182,9 @@ def run_decks(decks, jobs):
             "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
 
     def one(path):
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent,
-                                capture_output=True, text=True)
+        with run_slot(gigabytes):
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent,
+                                    capture_output=True, text=True)
         log = result.stdout + result.stderr
         (path.parent / (path.stem + ".log")).write_text(log)
         if result.returncode != 0:
@@ -129,20 +193,17 @@ def run_decks(decks, jobs):
                         r"could not find a valid modelname"):
             if re.search(pattern, log, re.M | re.I):
                 raise BenchError(f"ngspice reported an error on {path}:\n{log[-2000:]}")
+        if progress:
+            print(f"finished {path.parent.name}", flush=True)
         return log
 
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, len(decks))) as pool:
         return list(pool.map(one, [path for path, _ in decks]))
 
 
 def child_cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
-
-
-def jobs_from_environment(default):
-    text = os.environ.get("BANLAG_JOBS")
-    return int(text) if text else default
 
 
 def fail(message):
@@ -327,6 +388,10 @@ class SweepStimulus:
         for bit in range(7):
             self.pins[f"T{bit}"].events = [(0.0, (trim >> bit) & 1)]
         self.pins["RST_S"].set(2e-9, 0)
+
+    def set_trim(self, trim, time):
+        for bit in range(7):
+            self.pins[f"T{bit}"].set(time, (trim >> bit) & 1)
 
     def restart(self, code, time):
         """ARM low, reset and set up the release side, then ARM high at time + 6 ns."""

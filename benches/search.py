@@ -3,7 +3,7 @@
 from benches import common
 from measure import waves
 
-SEARCH_STOP = 100e-9
+SEARCH_STOP = 92e-9           # CAL_DONE rises near 87.5 ns
 STATUS = [f"trim_out{bit}" for bit in range(7)] + ["cal_done", "cal_fail"]
 
 
@@ -34,5 +34,5 @@ def read_status(folder, vddd):
 
 def run_search(corner, folder):
     path, text = search_deck(corner, folder)
-    common.run_decks([(path, text)], 1)
+    common.run_decks([(path, text)], common.CLOCK_RUN_GB)
     return read_status(folder, corner.vddd)

@@ -1,17 +1,18 @@
-"""Trim search and release timing on the clock path with every line, the DAC,
-the detector and the controller, loaded by the array's gates.
+"""Trim search and release timing on the clock and calibration path.
 
-BANLAG_TRIM_OUT names a file that receives the trim found.
-After the search, runs load one code after another with the stored trim (and
-with the reset trim, for the figure before calibration). A code's delay is the
-mean over the four phases of release edge minus sampling edge, taken from the
-gates themselves a few ns after the release side restarts.
+The search runs on the clock path with every line, the DAC, the detector and
+the controller, loaded by the array's gates. BANLAG_TRIM_OUT names a file that
+receives the trim found. After the search, the fine steps are measured on the
+trimmed lines alone and the coarse boundaries in one clock-path run that
+restarts the release side at four codes with the trim found, then at two codes
+with the reset trim. A code's delay is the mean over the four phases of release
+edge minus sampling edge, taken from the gates a few ns after a restart.
 """
 
 import os
-from concurrent.futures import ThreadPoolExecutor
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,42 +23,60 @@ from benches import common, search  # noqa: E402
 from measure import edges, waves  # noqa: E402
 
 RESET_TRIM = 64
-K_FIRST = 4                    # the fine sweep and the first coarse boundary
-FINE_CODES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31]
-UNCAL_FINE_CODES = [0, 15, 16, 31]
-COARSE_SPAN = 4                # boundaries K to K + 1 for four consecutive K
+K_FIRST = 4                    # first of the four coarse boundaries
+COARSE_SPAN = 4
 K_SMALLEST = 0
 K_LARGEST = 27
-CODES_PER_RUN = 3
 RESTART_INTERVAL = 16e-9
 FIRST_RESTART = 10e-9
 WINDOW = (1e-9, 4.5e-9)        # after a start marker
 GATES = [f"s{branch}" for branch in range(32)] + [f"r{branch}" for branch in range(32)]
 
+# A run at (K, F) releases branch s + 2m exactly when a run at (K + 2m, F)
+# would release branch s, because the release ring is the same ring started at
+# another slot. So four codes give every coarse boundary from K_FIRST on, and
+# the guard codes at both ends of the window.
+CALIBRATED_RUNS = [32 * K_FIRST, 32 * K_FIRST + 31, 32 * (K_FIRST + 1), 32 * (K_FIRST + 1) + 31]
+UNCALIBRATED_RUNS = [32 * K_FIRST + 31, 32 * (K_FIRST + 1)]
 
-def boundary_codes():
-    codes = {32 * K_FIRST + fine for fine in FINE_CODES}
-    for coarse in range(K_FIRST, K_FIRST + COARSE_SPAN):
-        codes.add(32 * coarse + 31)
-        codes.add(32 * (coarse + 1))
-    return sorted(codes)
-
-
-def guard_codes():
-    return [32 * K_SMALLEST, 32 * K_LARGEST + 31]
-
-
-def uncalibrated_codes():
-    return sorted({32 * K_FIRST + fine for fine in UNCAL_FINE_CODES} | {32 * (K_FIRST + 1)})
+# Fine codes on the lines alone, each held while the line runs
+FINE_CODES = list(range(32))
+FINE_FIRST = 5e-9
+FINE_HOLD = 3.5e-9
+FINE_SETTLE = 2.5e-9           # past the line latency at the slowest corner
+LINE_LOAD = "15f"              # estimated wire to the release generator
 
 
-def sweep_deck(corner, folder, trim, codes):
-    stimulus = common.SweepStimulus(corner, trim)
-    for index, code in enumerate(codes):
-        stimulus.restart(code, FIRST_RESTART + index * RESTART_INTERVAL)
-    stop = FIRST_RESTART + len(codes) * RESTART_INTERVAL
+def coarse_targets(run_code):
+    """Codes whose delays a run at `run_code` gives, with the branch shift of each."""
+    coarse, fine = run_code >> 5, run_code & 31
+    targets = {}
+    for other in range(coarse & 1, K_LARGEST + 1, 2):
+        wanted = (K_FIRST <= other <= K_FIRST + COARSE_SPAN
+                  or (other == K_SMALLEST and fine == 0)
+                  or (other == K_LARGEST and fine == 31))
+        if wanted:
+            targets[32 * other + fine] = other - coarse
+    return targets
+
+
+def boundary_pairs():
+    """Coarse boundaries (K, 31) to (K + 1, 0) for four consecutive K."""
+    return [(32 * coarse + 31, 32 * (coarse + 1)) for coarse in range(K_FIRST, K_FIRST + COARSE_SPAN)]
+
+
+# CLOCK-PATH SWEEP
+
+def sweep_deck(corner, folder, plan):
+    """One run restarting the release side at each (code, trim) of `plan`."""
+    stimulus = common.SweepStimulus(corner, plan[0][1])
+    for index, (code, trim) in enumerate(plan):
+        time = FIRST_RESTART + index * RESTART_INTERVAL
+        stimulus.set_trim(trim, time)
+        stimulus.restart(code, time)
+    stop = FIRST_RESTART + len(plan) * RESTART_INTERVAL
     saved = " ".join([f"xdut.{gate}" for gate in GATES] + ["xdut.xclock.start"])
-    text = common.sweep_head(corner, f"release timing, trim {trim}") + stimulus.text() + f"""
+    text = common.sweep_head(corner, "release timing") + stimulus.text() + f"""
 .control
 set num_threads=1
 save {saved}
@@ -69,28 +88,19 @@ wrdata gates.txt {saved}
     return folder / "deck.sp", text
 
 
-def code_timing(time, data, vddd, codes):
-    """Delay of each code, and the guard margins where the code asks for them."""
-    level = vddd / 2
-    starts = edges.crossings(time, data["start"], level, rising=True)
-    if starts.size < len(codes):
-        raise common.BenchError(f"{starts.size} start markers for {len(codes)} codes")
-    starts = starts[-len(codes):]
-    samples = {branch: data[f"s{branch}"] for branch in range(32)}
-    releases = {branch: data[f"r{branch}"] for branch in range(32)}
-    results = {}
-    for code, start in zip(codes, starts):
-        try:
-            results[code] = one_code(time, samples, releases, level, start)
-        except (edges.EdgeError, StopIteration, IndexError) as error:
-            print(f"code {code} (K = {code >> 5}, F = {code & 31}) not measured: {error or 'a phase has no release edge'}")
-    return results
+def start_markers(time, data, vddd, count):
+    starts = edges.crossings(time, data["start"], vddd / 2, rising=True)
+    if starts.size < count:
+        raise common.BenchError(f"{starts.size} start markers for {count} restarts")
+    return starts[-count:]
 
 
-def one_code(time, samples, releases, level, start):
+def one_code(time, samples, releases, level, start, shift):
+    """Delay, per-phase delays and guard margins of the code `shift` slots from the run's."""
     window = (start + WINDOW[0], start + WINDOW[1])
     present = {}
-    for branch, wave in releases.items():
+    for branch in range(32):
+        wave = releases[(branch + shift) % 32]
         rises = edges.crossings(time, wave, level, rising=True)
         if np.any((rises >= window[0]) & (rises <= window[1])):
             present[branch] = wave
@@ -119,91 +129,172 @@ def guards(time, samples, releases, level, window):
     return min(first), (min(last) if last else float("nan"))
 
 
-def sweep(corner, folder, trim, codes, jobs):
-    chunks = [codes[i:i + CODES_PER_RUN] for i in range(0, len(codes), CODES_PER_RUN)]
-    decks = []
-    for index, chunk in enumerate(chunks):
-        path, text = sweep_deck(corner, folder / f"trim{trim}_run{index}", trim, chunk)
-        decks.append((path, text))
-    common.run_decks(decks, jobs)
+def code_timing(time, data, vddd, runs):
+    """Delays of every target code of each run, keyed by (code, trim)."""
+    level = vddd / 2
+    starts = start_markers(time, data, vddd, len(runs))
+    samples = {branch: data[f"s{branch}"] for branch in range(32)}
+    releases = {branch: data[f"r{branch}"] for branch in range(32)}
     results = {}
-    for (path, _), chunk in zip(decks, chunks):
-        time, data = waves.read_wrdata(path.parent / "gates.txt", GATES + ["start"])
-        results.update(code_timing(time, data, corner.vddd, chunk))
+    for (run_code, trim), start in zip(runs, starts):
+        for code, shift in coarse_targets(run_code).items():
+            try:
+                results[code, trim] = one_code(time, samples, releases, level, start, shift)
+            except (edges.EdgeError, StopIteration, IndexError) as error:
+                print(f"code {code} (K = {code >> 5}, F = {code & 31}) at trim {trim} not measured: "
+                      f"{error or 'a phase has no release edge'}")
     return results
 
 
-def fine_step(results):
-    low = results[32 * K_FIRST][0]
-    high = results[32 * K_FIRST + 31][0]
-    return (high - low) / 31
+# LINES ALONE
+
+LINE_NETS = ["SEL", "SELB", "EN", "RRST"] + [f"F{bit}" for bit in range(5)] + [f"T{bit}" for bit in range(7)]
+LINES_DUT = "\n".join(
+    [".subckt banlag_lines_dut CLKP CLKN IREF VDDA VDDD VSS LINE_A LINE_B CK " + " ".join(f"{net}_IN" for net in LINE_NETS),
+     "xbias VDDA VSS IREF IB_BUF IB_SL0 IB_SL1 IB_SL2 IB_SL3 IB_OTA IB_CLK IB_DAC bias_mirrors",
+     "xreceiver VDDD VSS CLKP CLKN IB_CLK CK CKB clock_receiver",
+     "xline_a VDDD VSS CK CKB SEL EN F0 F1 F2 F3 F4 VSS VSS VBN VBP LINE_A fine_delay_line",
+     "xline_b VDDD VSS CK CKB SELB EN F0 F1 F2 F3 F4 VSS VSS VBN VBP LINE_B fine_delay_line",
+     "xline_r VDDD VSS CK CKB VSS VSS VDDD VDDD VDDD VDDD VDDD VDDD VDDD VBN VBP LINE_R fine_delay_line",
+     "xdac VDDD VSS IB_DAC T0 T1 T2 T3 T4 T5 T6 VBN VBP bias_dac",
+     "xdetector VDDD VSS LINE_R LINE_A DEC phase_detector",
+     "xgen_r VDDD VSS LINE_A LINE_B RRST VSS PR0 PR1 PR2 PR3 phase_generator"]
+    + [f"xbuf_{net.lower()} {net}_IN VSS VSS VDDD VDDD {net} sky130_fd_sc_hd__buf_2" for net in LINE_NETS]
+    + [f"cload_{phase} PR{phase} VSS {LINE_LOAD}" for phase in range(4)]
+    + [".ends banlag_lines_dut"])
 
 
-def report_phases(results):
+def fine_holds():
+    return [(FINE_FIRST + index * FINE_HOLD, FINE_FIRST + (index + 1) * FINE_HOLD)
+            for index in range(len(FINE_CODES))]
+
+
+def lines_deck(corner, folder, trim):
+    """Release lines A and B at even K, every fine code in turn, with the generator held as load."""
+    pins = {net: common.LogicPin(net, 0) for net in LINE_NETS}
+    pins["SELB"].events = [(0.0, 1)]
+    pins["RRST"].events = [(0.0, 1)]
+    for bit in range(7):
+        pins[f"T{bit}"].events = [(0.0, (trim >> bit) & 1)]
+    pins["EN"].set(2e-9, 1)
+    for (start, _), fine in zip(fine_holds(), FINE_CODES):
+        for bit in range(5):
+            pins[f"F{bit}"].set(start, (fine >> bit) & 1)
+    stop = fine_holds()[-1][1]
+    lines = common.supplies_and_clock(corner) + ["* CONTROL NETS"]
+    for pin in pins.values():
+        lines.append(pin.source(corner.vddd).replace(f" {pin.name} 50", f" {pin.name}_IN 50"))
+    lines += ["", "* LINES", LINES_DUT,
+              "xdut CLKP CLKN IREF VDDA VDDD VSS LINE_A LINE_B CK "
+              + " ".join(f"{net}_IN" for net in LINE_NETS) + " banlag_lines_dut", ""]
+    text = common.sweep_head(corner, f"fine lines alone, trim {trim}") + "\n".join(lines) + f"""
+.control
+set num_threads=1
+save ck line_a line_b
+tran 20p {stop:.6e} 0 20p
+wrdata lines.txt ck line_a line_b
+.endc
+.end
+"""
+    return folder / f"lines_trim{trim}" / "lines.sp", text
+
+
+def fine_steps(folder, vddd):
+    time, data = waves.read_wrdata(folder / "lines.txt", ["ck", "line_a", "line_b"])
+    holds = fine_holds()
+    offsets = {}
+    for line in ("line_a", "line_b"):
+        offsets[line] = edges.line_offsets(time, data["ck"], data[line], vddd / 2, holds, FINE_SETTLE)
+    return edges.fine_carry_steps(offsets["line_a"], offsets["line_b"])
+
+
+def lines_run(corner, trim):
+    path, text = lines_deck(corner, corner.folder, trim)
+    common.run_decks([(path, text)], common.SMALL_RUN_GB)
+    try:
+        return fine_steps(path.parent, corner.vddd)
+    except edges.EdgeError as error:
+        print(f"fine steps at trim {trim} not measured: {error}")
+        return None
+
+
+# REPORT
+
+def report_phases(results, trim):
     for fine in (0, 31):
         code = 32 * K_FIRST + fine
-        if code in results:
-            for phase, delay in results[code][1].items():
+        if (code, trim) in results:
+            for phase, delay in results[code, trim][1].items():
                 print(f"release_phase{phase}_f{fine}_ps = {delay * 1e12:.2f}")
 
 
-def report_guards(results):
-    if 32 * K_SMALLEST in results:
-        print(f"guard_start_ps = {results[32 * K_SMALLEST][2][0] * 1e12:.1f}")
-    if 32 * K_LARGEST + 31 in results:
-        print(f"guard_end_ps = {results[32 * K_LARGEST + 31][2][1] * 1e12:.1f}")
+def report_guards(results, trim):
+    if (32 * K_SMALLEST, trim) in results:
+        print(f"guard_start_ps = {results[32 * K_SMALLEST, trim][2][0] * 1e12:.1f}")
+    if (32 * K_LARGEST + 31, trim) in results:
+        print(f"guard_end_ps = {results[32 * K_LARGEST + 31, trim][2][1] * 1e12:.1f}")
 
 
-def report_step(name, results):
-    if 32 * K_FIRST in results and 32 * K_FIRST + 31 in results:
-        print(f"{name} = {fine_step(results) * 1e12:.3f}")
-    else:
-        print(f"{name} not printed: F = 0 or F = 31 was not measured")
-
-
-def report_boundary(name, results, wanted):
-    missing = [code for code in wanted if code not in results]
-    if missing:
-        print(f"{name} not printed: codes {missing} were not measured")
+def report_boundary(name, steps, results, trim, pairs):
+    """Largest step error over the fine carries and the coarse boundaries."""
+    missing = [low for low, high in pairs if (low, trim) not in results or (high, trim) not in results]
+    if steps is None or missing:
+        print(f"{name} not printed: " + ("the fine steps" if steps is None else f"codes {missing}")
+              + " were not measured")
         return
-    print(f"{name} = {edges.boundary_error({code: results[code][0] for code in wanted}) * 1e12:.3f}")
+    delays = {}
+    for low, high in pairs:
+        delays[low] = results[low, trim][0]
+        delays[low + 1] = results[high, trim][0]
+    errors = [abs(step - edges.FINE_STEP) for step in steps]
+    errors.append(edges.boundary_error(delays))
+    print(f"{name} = {max(errors) * 1e12:.3f}")
+
+
+def report_step(name, steps):
+    if steps is None:
+        print(f"{name} not printed: the fine steps were not measured")
+    else:
+        print(f"{name} = {np.mean(steps) * 1e12:.3f}")
 
 
 def main():
     trim_out = os.environ.get("BANLAG_TRIM_OUT")
     corner = common.Corner()
-    common.require_ci_corner(corner, "timing", 2)
-    jobs = common.jobs_from_environment(7)
     started = clock.process_time()
 
-    # The sweep at the reset trim does not need the search, so both run at once.
+    # The lines at the reset trim need no search, so they run beside it.
     with ThreadPoolExecutor(max_workers=2) as pool:
         searching = pool.submit(search.run_search, corner, corner.folder / "search")
-        before = pool.submit(sweep, corner, corner.folder, RESET_TRIM, uncalibrated_codes(), jobs - 1)
+        uncalibrated_steps = pool.submit(lines_run, corner, RESET_TRIM)
         trim, failed = searching.result()
-        uncalibrated = before.result()
+        uncalibrated_steps = uncalibrated_steps.result()
     print(f"trim_code = {trim}")
     print(f"cal_fail = {failed}")
     if trim_out:
         Path(trim_out).parent.mkdir(parents=True, exist_ok=True)
         Path(trim_out).write_text(f"{trim}\n")
 
-    calibrated = sweep(corner, corner.folder, trim, boundary_codes() + guard_codes(), jobs)
+    plan = [(code, trim) for code in CALIBRATED_RUNS] + [(code, RESET_TRIM) for code in UNCALIBRATED_RUNS]
+    path, text = sweep_deck(corner, corner.folder / "sweep", plan)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        sweeping = pool.submit(common.run_decks, [(path, text)], common.CLOCK_RUN_GB)
+        calibrated_steps = pool.submit(lines_run, corner, trim)
+        sweeping.result()
+        calibrated_steps = calibrated_steps.result()
+    time, data = waves.read_wrdata(path.parent / "gates.txt", GATES + ["start"])
+    results = code_timing(time, data, corner.vddd, plan)
 
-    print(f"{'code':>6} {'K':>3} {'F':>3} {'delay_ps':>10} {'reset_trim_ps':>14}")
-    for code in sorted(set(calibrated) | set(uncalibrated)):
-        after = calibrated.get(code)
-        before = uncalibrated.get(code)
-        after_text = f"{after[0] * 1e12:10.2f}" if after else f"{'-':>10}"
-        before_text = f"{before[0] * 1e12:14.2f}" if before else f"{'-':>14}"
-        print(f"{code:6d} {code >> 5:3d} {code & 31:3d} {after_text}{before_text}")
+    print(f"{'code':>6} {'K':>3} {'F':>3} {'trim':>5} {'delay_ps':>10}")
+    for code, code_trim in sorted(results):
+        print(f"{code:6d} {code >> 5:3d} {code & 31:3d} {code_trim:5d} {results[code, code_trim][0] * 1e12:10.2f}")
 
-    report_phases(calibrated)
-    report_guards(calibrated)
-    report_step("fine_step_uncal_ps", uncalibrated)
-    report_step("fine_step_ps", calibrated)
-    report_boundary("boundary_error_ps", calibrated, boundary_codes())
-    report_boundary("boundary_error_uncal_ps", uncalibrated, uncalibrated_codes())
+    report_phases(results, trim)
+    report_guards(results, trim)
+    report_step("fine_step_uncal_ps", uncalibrated_steps)
+    report_step("fine_step_ps", calibrated_steps)
+    report_boundary("boundary_error_ps", calibrated_steps, results, trim, boundary_pairs())
+    report_boundary("boundary_error_uncal_ps", uncalibrated_steps, results, RESET_TRIM, boundary_pairs()[:1])
     print(f"cpu_s = {clock.process_time() - started + common.child_cpu_seconds():.0f}")
 
 

@@ -1,12 +1,12 @@
-"""Whole circuit with its controller: coarse codes at F = 0 in four groups.
+"""Whole circuit with its controller: both ends of the coarse window, odd and
+even, and one hitless +4 step in each run.
 
-Each group restarts on its first code and steps by +4 without a restart, in its
-own ngspice run. CI runs eleven codes (three from each low group and up to
-K = 26 from the high groups), because all 28 cost about five CPU-hours;
-BANLAG_ALL_CODES runs every valid code. The trim comes from
-BANLAG_TRIM_FILE, or else the reset trim is loaded. Delay is the phase delay of
-the 1.0 GHz component with the whole periods from the envelope marker.
-BANLAG_FINE sets F (default 0) and BANLAG_MARK marks one coarse code.
+Each run takes its first code from CODE when RSTN rises and then steps by +4
+without a restart. CI runs two runs a corner; BANLAG_ALL_CODES runs every
+valid code in four groups. The trim comes from BANLAG_TRIM_FILE, or else the
+reset trim is loaded. Delay is the phase delay of the 1.0 GHz component with
+the whole periods from the envelope marker. BANLAG_FINE sets F (default 0) and
+BANLAG_MARK marks one coarse code.
 """
 
 import os
@@ -23,9 +23,10 @@ from measure import edges, tone, waves  # noqa: E402
 
 K_MAX = 27
 GROUPS = 4
+RESET_RELEASE = 2e-9
+FIRST_STEP_LOAD = 38e-9       # the first code runs from RSTN; this load is its +4 step
 STEP_INTERVAL = 16e-9         # load to load within a group
-FIRST_LOAD = 14e-9
-FIRST_DWELL = 50e-9           # first load to the first step: reset, restart and a window
+STOP_AFTER_LOAD = 30e-9
 HOLD_SETTLE = 6e-9            # hold toggle to a clean new code, past the held cycle
 HOLD_LEAD = 1e-9              # the old code holds this long after a toggle
 RESTART_SETTLE = 3e-9         # start marker to a clean first code
@@ -35,30 +36,29 @@ NAMES = ["rfin", "outp", "outn", "hold", "start", "idda", "iddd"]
 
 
 RESET_TRIM = 64
-# K = 27 is left out: with this release latency its delay passes the 8 ns
-# marker period, so the marker cannot count its whole periods.
-CI_CODES = {0: [0, 4, 8], 1: [1, 5, 9], 2: [18, 22, 26], 3: [19, 23]}
+# K = 27 is left out even with BANLAG_ALL_CODES: with this release latency its
+# delay passes the 8 ns marker period, so the marker cannot count its whole
+# periods. The high run stays a few codes lower for the slower corners.
+CI_CODES = {"low": [0, 4], "high": [19, 23]}
 
 
-def group_codes(group):
+def run_codes():
     if os.environ.get("BANLAG_ALL_CODES"):
-        return list(range(group, K_MAX + 1, 4))
-    return CI_CODES[group]
+        return {f"group{group}": list(range(group, K_MAX, 4)) for group in range(GROUPS)}
+    return CI_CODES
 
 
-def group_deck(corner, group, trim, fine, folder):
-    codes = group_codes(group)
+def run_deck(corner, name, codes, trim, fine, folder):
     stimulus = common.Stimulus(corner)
     stimulus.set_bus("TRIM_IN", 7, trim, 0.5e-9)
     stimulus.pins["TRIM_USE"].set(0.5e-9, 1)
-    stimulus.pins["RSTN"].set(2e-9, 1)
-    load_times = []
-    for index, coarse in enumerate(codes):
-        time = FIRST_LOAD + (FIRST_DWELL + (index - 1) * STEP_INTERVAL if index else 0.0)
+    stimulus.set_bus("CODE", 10, (codes[0] << 5) | fine, 0.5e-9)
+    stimulus.pins["RSTN"].set(RESET_RELEASE, 1)
+    load_times = [FIRST_STEP_LOAD + index * STEP_INTERVAL for index in range(len(codes) - 1)]
+    for coarse, time in zip(codes[1:], load_times):
         stimulus.load((coarse << 5) | fine, time)
-        load_times.append(time)
-    stop = load_times[-1] + 30e-9
-    text = common.deck_head(corner, f"whole circuit, group {group}") + stimulus.text() + f"""
+    stop = (load_times[-1] if load_times else FIRST_STEP_LOAD) + STOP_AFTER_LOAD
+    text = common.deck_head(corner, f"whole circuit, run {name}") + stimulus.text() + f"""
 .control
 set num_threads=1
 save {' '.join(SAVED)}
@@ -67,7 +67,7 @@ wrdata waves.txt {' '.join(SAVED)}
 .endc
 .end
 """
-    return folder / f"group{group}" / "whole.sp", text, codes
+    return folder / name / "whole.sp", text
 
 
 def windows(time, hold, start, vddd, stop):
@@ -88,8 +88,6 @@ def windows(time, hold, start, vddd, stop):
 
 def main():
     corner = common.Corner()
-    common.require_ci_corner(corner, "whole", 4)
-    jobs = common.jobs_from_environment(GROUPS)
     fine = int(os.environ.get("BANLAG_FINE", "0"))
     mark = os.environ.get("BANLAG_MARK")
     started = clock.process_time()
@@ -104,17 +102,16 @@ def main():
         trim = RESET_TRIM
         print(f"reset trim loaded: {trim}")
 
-    decks = []
     plans = []
-    for group in range(GROUPS):
-        path, text, codes = group_deck(corner, group, trim, fine, corner.folder)
-        decks.append((path, text))
-        plans.append((path, codes))
-    common.run_decks(decks, jobs)
+    for name, codes in run_codes().items():
+        path, text = run_deck(corner, name, codes, trim, fine, corner.folder)
+        plans.append((path, text, codes))
+    common.run_decks([(path, text) for path, text, _ in plans], common.WHOLE_RUN_GB,
+                     progress=True)
 
     rows = []
     power = None
-    for path, codes in plans:
+    for path, _, codes in plans:
         time, data = waves.read_wrdata(path.parent / "waves.txt", NAMES)
         vout = data["outp"] - data["outn"]
         spans = windows(time, data["hold"], data["start"], corner.vddd, time[-1])
@@ -128,8 +125,9 @@ def main():
         if power is None:
             start, stop = spans[0]
             inside = (time >= start) & (time <= stop)
-            supply = -(data["idda"] * corner.vdd + data["iddd"] * corner.vddd)
-            power = np.trapezoid(supply[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+            span = time[inside][-1] - time[inside][0]
+            power = [-np.trapezoid(data[name][inside], time[inside]) * volts / span
+                     for name, volts in (("idda", corner.vdd), ("iddd", corner.vddd))]
 
     rows.sort()
     print(f"{'K':>3} {'delay_ns':>10} {'gain_db':>8}")
@@ -146,8 +144,9 @@ def main():
     print(f"delay_max_ns = {max(delays) * 1e9:.4f}")
     print(f"delay_error_ps = {error * 1e12:.3f}")
     print(f"gain_pp_db = {tone.peak_to_peak(gains):.4f}")
-    print(f"power_transistors_mw = {power * 1e3:.3f}")
-    print(f"power_mw = {power * 1e3 + CONTROLLER_POWER_MW:.3f}")
+    print(f"power_vdda_mw = {power[0] * 1e3:.3f}")
+    print(f"power_vddd_mw = {power[1] * 1e3:.3f}")
+    print(f"power_mw = {sum(power) * 1e3 + CONTROLLER_POWER_MW:.3f}")
     print(f"cpu_s = {clock.process_time() - started + common.child_cpu_seconds():.0f}")
 
 

@@ -44,8 +44,20 @@ Simulation cost of the whole circuit
    cells. With a 5 ps largest step it ran at about 36 s of CPU per simulated
    ns at tt, and the operating point alone took about a minute. A 20 ps
    largest step, with the truncation error still setting the step at every
-   edge, brought it to about 17 s per ns. A whole-circuit group of seven
-   codes still needs about 150 ns, about 40 minutes of CPU at tt.
+   edge, brought it to about 17 s per ns. The command benches then still used
+   ngspice's Sparse 1.3 solver, because the build does not choose KLU by
+   itself. With ``.options klu`` in their decks, one whole-circuit run of
+   70 ns at tt took 18.7 minutes instead of 45.5, and the delays of K = 0 and
+   K = 4 agreed with the Sparse run to 0.01 ps and their gains to 0.005 dB.
+   The search run went from over 40 minutes to 21.5 for 100 ns. Every command
+   bench now uses KLU. The noise deck keeps Sparse, because KLU breaks
+   ``.noise``.
+
+Looser truncation tolerance for the XSPICE devices
+   ngspice cuts trtol to 1 when d_cosim and bridges are in the deck. With
+   ``set xtrtol=3`` the same 70 ns run took 6,328 time points instead of
+   9,098, but the delays of K = 0 and K = 4 moved by 4.4 and 3.9 ps, which is
+   too much for a 10 ps row. The benches keep the default.
 
 Phase generator at ss_cold
    At ss, 1.62 V, -40 C the divider latches and pulse gates of the phase

@@ -23,8 +23,9 @@ Runs marked *with its part* arrive together with the part they test.
      - Each fine delay line has its own selector, loaded alike in both states,
        that passes CK for even K and CKB for odd K. The replica has the same
        selector held on CK.
-     - ``whole`` bench (all 28 coarse codes, odd ones included); ``timing``
-       bench (boundaries K to K + 1 for four consecutive K)
+     - ``whole`` bench (K = 0, 4, 19 and 23 in CI at every corner, every
+       measurable code in ``make typ`` and ``make corners``); ``timing`` bench
+       (boundaries K to K + 1 for four consecutive K)
    * - 2
      - A follower sized for 1 mV with the kit's low-threshold PMOS needs about
        119 um2 and, switched at release, lifts the hold node out of headroom.
@@ -54,9 +55,10 @@ Runs marked *with its part* arrive together with the part they test.
      - The whole-circuit bench as first planned needed about an hour a corner.
      - Cannot be verified as planned
      - Fine boundaries move to the ``timing`` bench, which also runs the
-       search. The ``whole`` bench runs four groups of coarse codes with a
-       loaded trim. It still needs about 290 CPU-minutes at tt for eleven codes,
-       so CI runs it at tt alone (see the pending list).
+       search. The controller takes its first code when RSTN rises, and the
+       ``whole`` bench runs two whole-circuit runs a corner, each a first code
+       and one hitless +4 step, with a loaded trim. With the KLU solver each
+       run of 68 ns costs about 19 CPU-minutes at tt.
      - ``whole`` bench prints its CPU seconds at every corner
    * - 6
      - A sense-amplifier flip-flop as detector balances tens of ps away from
@@ -80,8 +82,9 @@ Runs marked *with its part* arrive together with the part they test.
      - Risk
      - The valid window is K = 0 to 27, fixed in the controller, which refuses
        other codes with ERR.
-     - ``timing`` bench prints both guard margins at every corner; ``whole``
-       bench runs K = 0 and K = 27
+     - ``timing`` bench prints both guard margins at every corner (K = 0 and
+       K = 27 at F = 31); ``whole`` bench runs K = 0 and K = 23, because the
+       delay of K = 27 passes the 8 ns marker period
    * - 9
      - Noise added after the hold reaches the input through a gain near 0.54
        and misses the hold sinc, about 8.5 nV/rtHz at ss_hot.
@@ -125,9 +128,10 @@ review. Each was checked against the circuit as built.
      - The timing bench has no mismatch, while replica, detector and
        release-line mismatch make up more than half of the boundary budget.
      - Misses a row
-     - None yet. The timing bench must repeat the search for each fixed-seed
-       mismatch sample and report the worst result.
-     - Open, on the pending list
+     - The timing bench runs the search and every measurement once for each
+       of two fixed-seed mismatch samples at every corner, and each sample is
+       judged on its own.
+     - ``timing`` bench, two samples at every corner
    * - 13
      - A load during the search or during a restart had no defined result,
        and LOAD had no timing.

@@ -71,3 +71,42 @@ def boundary_error(delays):
     if not steps:
         raise EdgeError("no two adjacent codes were measured")
     return float(max(abs(step) for step in steps))
+
+
+def line_offsets(time, clock, output, level, holds, settle):
+    """Output edge of a free-running line for each held code, modulo the clock period.
+
+    `holds` lists (start, stop) of each code's hold. The rising output edges
+    after `start + settle` are taken as phases of the clock's period, counted
+    from its first rising edge, and averaged as phasors so that edges on either
+    side of the wrap agree. The codes' phases are then unwrapped in order, so
+    neighbouring codes differ by less than half a period. Returns the offsets in
+    seconds. A hold with no output edge raises.
+    """
+    rises = crossings(time, clock, level, rising=True)
+    if rises.size < 3:
+        raise EdgeError("the clock has fewer than three rising edges")
+    period = float(np.median(np.diff(rises)))
+    reference = rises[0]
+    edges_out = crossings(time, output, level, rising=True)
+    angles = []
+    for index, (start, stop) in enumerate(holds):
+        taken = edges_out[(edges_out >= start + settle) & (edges_out <= stop)]
+        if taken.size == 0:
+            raise EdgeError(f"no output edge in hold {index}")
+        mean = np.mean(np.exp(2j * np.pi * (taken - reference) / period))
+        angles.append(np.angle(mean))
+    return np.unwrap(np.array(angles)) * period / (2 * np.pi)
+
+
+def fine_carry_steps(offsets_a, offsets_b):
+    """Steps between adjacent fine codes of a code that uses both lines of a pair.
+
+    A code's delay is the mean over four phases, two from each line, so its
+    step is the mean of the two lines' steps.
+    """
+    offsets_a = np.asarray(offsets_a, dtype=float)
+    offsets_b = np.asarray(offsets_b, dtype=float)
+    if offsets_a.shape != offsets_b.shape or offsets_a.size < 2:
+        raise EdgeError("both lines need the same two or more codes")
+    return 0.5 * (np.diff(offsets_a) + np.diff(offsets_b))

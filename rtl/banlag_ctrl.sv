@@ -127,7 +127,15 @@ module banlag_ctrl (
     end else begin
 
       case (state)
+        // The code on CODE when RSTN rises is the first one run, so no load is needed after reset
         S_IDLE: begin
+          if (load_valid) begin
+            pend_code <= code;
+            pend_gain <= gain;
+            pending   <= 1'b1;
+          end else begin
+            err <= 1'b1;
+          end
           if (trim_use) begin
             trim     <= trim_in;
             trim_out <= trim_in;

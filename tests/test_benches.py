@@ -46,11 +46,28 @@ def test_code_timing_reads_release_minus_sampling():
     time = np.arange(0, 24e-9, STEP)
     data = gates(time, 1.5e-9)
     data["start"] = pulse(time, 8.5e-9, 10e-9)
-    results = timing.code_timing(time, data, VDDD, [128])
-    delay, phases, (first, _) = results[128]
+    results = timing.code_timing(time, data, VDDD, [(128, 64)])
+    delay, phases, (first, _) = results[128, 64]
     assert delay == pytest.approx(1.5e-9, abs=0.5e-12)
     assert all(value == pytest.approx(1.5e-9, abs=0.5e-12) for value in phases.values())
     assert first == pytest.approx(1.5e-9, abs=0.5e-12)
+
+
+def test_code_timing_shifts_branches_for_other_coarse_codes():
+    time = np.arange(0, 24e-9, STEP)
+    data = gates(time, 1.5e-9)
+    data["start"] = pulse(time, 8.5e-9, 10e-9)
+    results = timing.code_timing(time, data, VDDD, [(128, 64)])
+    assert results[192, 64][0] == pytest.approx(2.0e-9, abs=0.5e-12)
+    assert results[256, 64][0] == pytest.approx(2.5e-9, abs=0.5e-12)
+    assert results[0, 64][0] == pytest.approx(0.5e-9, abs=0.5e-12)
+    assert (160, 64) not in results
+
+
+def test_coarse_targets_keep_parity_and_the_window_ends():
+    assert timing.coarse_targets(32 * 4) == {128: 0, 192: 2, 256: 4, 0: -4}
+    assert timing.coarse_targets(32 * 5 + 31) == {191: 0, 255: 2, 32 * 27 + 31: 22}
+    assert timing.coarse_targets(32 * 4 + 31) == {159: 0, 223: 2, 287: 4}
 
 
 def test_code_timing_needs_a_start_per_code():
@@ -58,7 +75,18 @@ def test_code_timing_needs_a_start_per_code():
     data = gates(time, 1.5e-9)
     data["start"] = np.zeros_like(time)
     with pytest.raises(common.BenchError):
-        timing.code_timing(time, data, VDDD, [128])
+        timing.code_timing(time, data, VDDD, [(128, 64)])
+
+
+def test_boundary_report_takes_the_worst_of_fine_and_coarse(capsys):
+    step = 250e-12 / 32
+    results = {(159, 64): (1.0e-9,), (160, 64): (1.0e-9 + step + 4e-12,)}
+    timing.report_boundary("error", [step, step - 6e-12], results, 64, [(159, 160)])
+    assert capsys.readouterr().out.strip() == "error = 6.000"
+    timing.report_boundary("error", [step, step + 2e-12], results, 64, [(159, 160)])
+    assert capsys.readouterr().out.strip() == "error = 4.000"
+    timing.report_boundary("error", None, results, 64, [(159, 160)])
+    assert "not printed" in capsys.readouterr().out
 
 
 def test_restart_preset_follows_the_release_slot_formula():
@@ -72,3 +100,33 @@ def test_restart_preset_follows_the_release_slot_formula():
         assert level["PRE0"] + 2 * level["PRE1"] + 4 * level["PRE2"] == first >> 2
         assert level["START2"] == (first >> 1) & 1
         assert level["F0"] == 1 and level["F2"] == 1 and level["F1"] == 0
+
+
+def test_run_slots_share_one_table_and_drop_ended_processes(tmp_path, monkeypatch):
+    monkeypatch.setattr(common, "RUNS_FILE", tmp_path / "runs.json")
+    monkeypatch.setattr(common, "machine_budget", lambda: (2, 5.0))
+    (tmp_path / "runs.json").write_text('{"gone": [999999999, 4.0]}')
+    with common.run_slot(3.0):
+        with common._locked_runs() as runs:
+            assert [size for _, size in runs.values()] == [3.0]
+    with common._locked_runs() as runs:
+        assert runs == {}
+
+
+def test_run_slot_waits_while_the_budget_is_held(tmp_path, monkeypatch):
+    monkeypatch.setattr(common, "RUNS_FILE", tmp_path / "runs.json")
+    monkeypatch.setattr(common, "machine_budget", lambda: (2, 5.0))
+    monkeypatch.setattr(common, "WAIT_POLL", 0.01)
+    waits = []
+
+    def sleep(seconds):
+        waits.append(seconds)
+        with common._locked_runs() as runs:
+            runs.pop("other")
+
+    monkeypatch.setattr(common.time, "sleep", sleep)
+    with common._locked_runs() as runs:
+        runs["other"] = (common.os.getpid(), 3.0)
+    with common.run_slot(3.0):
+        pass
+    assert len(waits) == 1

@@ -74,3 +74,41 @@ def test_boundary_error_sees_a_doubled_step():
 def test_boundary_error_needs_neighbours():
     with pytest.raises(edges.EdgeError):
         edges.boundary_error({0: 0.0, 2: 1e-11})
+
+
+def clock_and_line(time, offsets, hold, first, period=500e-12):
+    """A clock and a line output whose edges sit `offsets[i]` after the clock in hold i."""
+    clock = sum(pulse(time, k * period, period / 2) for k in range(int(time[-1] / period) + 1))
+    line = np.zeros_like(time)
+    for index, offset in enumerate(offsets):
+        start = first + index * hold
+        for k in range(int(hold / period)):
+            line += pulse(time, start + k * period + offset, 100e-12)
+    return clock, line
+
+
+@pytest.mark.parametrize("offsets, steps", [
+    ([300e-12, 310e-12, 318e-12], [10e-12, 8e-12]),
+    ([490e-12, 505e-12, 520e-12], [15e-12, 15e-12]),
+])
+def test_line_offsets_follow_each_hold_across_the_wrap(offsets, steps):
+    time = np.arange(0, 8e-9, STEP)
+    clock, line = clock_and_line(time, offsets, 2e-9, 1e-9)
+    holds = [(1e-9 + i * 2e-9, 1e-9 + (i + 1) * 2e-9) for i in range(3)]
+    measured = edges.line_offsets(time, clock, line, LEVEL, holds, 0.9e-9)
+    assert np.diff(measured) == pytest.approx(steps, abs=0.2e-12)
+
+
+def test_line_offsets_fail_on_a_lost_edge():
+    time = np.arange(0, 8e-9, STEP)
+    clock, line = clock_and_line(time, [300e-12], 2e-9, 1e-9)
+    holds = [(1e-9, 3e-9), (3e-9, 5e-9)]
+    with pytest.raises(edges.EdgeError):
+        edges.line_offsets(time, clock, line, LEVEL, holds, 0.9e-9)
+
+
+def test_fine_carry_steps_average_both_lines_in_order():
+    steps = edges.fine_carry_steps([0.0, 8e-12, 20e-12], [1e-9, 1.006e-9, 1.012e-9])
+    assert steps == pytest.approx([7e-12, 9e-12], abs=1e-15)
+    with pytest.raises(edges.EdgeError):
+        edges.fine_carry_steps([0.0, 8e-12], [0.0])

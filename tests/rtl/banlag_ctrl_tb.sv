@@ -125,6 +125,17 @@ module banlag_ctrl_tb;
     join
     check("trim_use loads the stored trim", trim == 7'd93 && trim_out == 7'd93 && cal_done);
 
+    // FIRST CODE TAKEN AT RESET
+    code = {5'd9, 5'd3};
+    gain = 2'd3;
+    power_up(20, 1'b1, 7'd93);
+    wait_running();
+    repeat (4) @(posedge clk);
+    #0.5;
+    check_restart("code on CODE at reset", 5'd9, 5'd3);
+    check("gain on GAIN at reset", gain_q == 2'd3 && err == 1'b0);
+    code = 10'd0;
+
     // RESTART FOR EVEN AND ODD K
     host_load(5'd6, 5'd5, 2'd2);
     repeat (6) @(posedge clk);

@@ -29,32 +29,48 @@ in `signoff/pending`.
 
 | Row (specification limit) | Result at tt | Run that made it |
 |---|---|---|
-| Function at typical (delay error at most 10 ps) | 3.3 ps over 11 coarse codes | whole bench, clean-clone CI run, waveforms measured again after the marker fix (see below) |
+| Function at typical (delay error at most 10 ps) | 2.61 ps over K = 0, 4, 19 and 23 | `signoff sim signoff/banlag.toml whole --corner tt` |
 | Shortest delay (at most 0.75 ns) | 1.342 ns, missed | same run |
-| Longest delay (at least 5.5 ns) | 7.843 ns at K = 26 | same run |
-| Gain variation over coarse codes (at most 0.5 dB) | 0.91 dB, missed (odd K about 0.8 dB lower) | same run |
-| Power (at most 21 mW) | 22.2 mW from the transistors plus the controller's 0.5 mW budget, missed | same run |
-| Boundary error after calibration (at most 10 ps) | not measured: the search ends on a rail (trim 0, CAL_FAIL) and F = 7 gives no release edge | timing bench, clean-clone CI run |
-| Coarse step at F = 0 (250 ps) | 249.4 ps from K = 4 to K = 5 at the reset trim | timing bench, clean-clone CI run |
-| Input-referred noise (at most 8 nV/rtHz) | 10.07 nV/rtHz, missed (ss_hot 13.92) | noise bench, clean-clone CI run (ss_hot: `signoff sim signoff/banlag.toml noise --corner ss_hot` after the deck's own temperature was removed) |
-| Reset alignment (project row, at most 10 ps) | 3.9 ps (ff_cold 1.8 ps; ss_hot 105 ps and ss_cold 495 ps, missed) | reset bench, clean-clone CI run |
+| Longest delay (at least 5.5 ns) | 7.097 ns at K = 23 | same run |
+| Gain variation over coarse codes (at most 0.5 dB) | 0.905 dB, missed (odd K about 0.8 dB lower) | same run |
+| Power (at most 21 mW) | 22.77 mW, missed: 11.64 on VDDA, 10.63 on VDDD, and the controller's 0.5 mW budget | same run |
+| Boundary error after calibration (at most 10 ps) | not measured in either mismatch sample: the search ends on a rail (trim 0, CAL_FAIL), and the lines alone lose their pulses at F = 0 at trim 0 and at F = 7 or 8 at the reset trim | `signoff sim signoff/banlag.toml timing --corner tt` |
+| Input-referred noise (at most 8 nV/rtHz) | 10.07 nV/rtHz, missed (ss_hot 13.92) | noise bench, clean-clone CI run of the first whole circuit |
+| Reset alignment (project row, at most 10 ps) | 3.9 ps (ff_cold 1.8 ps; ss_hot 105 ps and ss_cold 495 ps, missed) | reset bench, clean-clone CI run of the first whole circuit |
 | Detector balance point (recorded) | -0.003 ps (ss_cold 0.50 ps) | detector deck, `make detector` |
 
-The chain gain at 1.0 GHz is about -5.5 dB for even K and -6.3 dB for odd K.
-The whole bench took about 73 minutes of CPU for each of its four groups at
-tt, run in parallel (about 290 CPU-minutes), and the timing bench 10,659 CPU
-seconds. Both exceed the 30-minute aim, so their `minutes` is 105. In the
-clean-clone run the whole bench stopped on a measurement fault (two images of
-the envelope marker in one window) before it printed; the figures above come
-from its waveforms, measured again with the fixed code and without K = 27,
-whose delay passes the 8 ns marker period. The spur, cancellation and model
-agreement rows wait for the model, and the logic rows for the logic bench
-and flow.
+The chain gain at 1.0 GHz is about -5.4 dB for even K and -6.2 dB for odd K.
+At ss_cold the sample side starts its release marker about 18 ns late, after
+the first hitless step, so the whole bench finds no code window there
+(`signoff sim signoff/banlag.toml whole --corner ss_cold`). The spur,
+cancellation and model agreement rows wait for the model, and the logic rows
+for the logic bench and flow.
 
-The whole and timing benches are run in CI at tt alone, because each needs
-hours of CPU at every corner. `make corners` runs them at ss_hot, ss_cold and
-ff_cold; it has not been run yet. At ss, 1.62 V, -40 C the phase generator does
-not divide at 2 GHz, so every ss_cold row is open.
+## Simulation cost
+
+CI runs every row at every corner that the locked limits name. The
+controller takes its first code when RSTN rises, so a whole-circuit run needs
+no separate load. The whole bench runs two whole-circuit runs a corner, side
+by side: K = 0 with a hitless step to K = 4, and K = 19 with a step to K = 23,
+68 ns each. The timing bench runs, for each of two fixed-seed mismatch samples
+at every corner, the search on the clock and calibration path (92 ns), every
+fine code on the release lines alone at the reset trim and at the trim
+found, and one clock-path run that restarts the release side at four codes
+with the trim found and two with the reset trim. The coarse boundaries of
+K = 4 to 8 and both guard codes come from those four codes, because a run at
+K releases branch s + 2m exactly when a run at K + 2m would release branch s.
+
+Every command bench uses ngspice's KLU solver, which ran a whole-circuit run
+2.4 times faster than the Sparse solver with the same delays to 0.01 ps (see
+the design notes). At tt a whole-circuit run of 68 ns took about 19
+CPU-minutes, the whole bench 5,399 CPU-seconds for its two runs before that
+change (about 45 minutes of wall time), and the timing bench 2,255
+CPU-seconds a sample with KLU. All benches share one table of ngspice runs on
+the machine, so that together they start no more runs than the cores and the
+memory hold (a whole-circuit run takes about 2.6 GB at its peak).
+
+`make typ` and `make corners` run every measurable coarse code (K = 0 to 26)
+in four groups side by side.
 
 ## Tools
 
@@ -72,12 +88,13 @@ After that, the two main commands are:
 
 | Command | What it does |
 |---|---|
-| `make typ CODE=0x5A` | Whole circuit at typical with the trim from `make cal CORNER=tt`, F = CODE[4:0], every valid coarse code, delay and gain per code with the asked code marked |
+| `make typ CODE=0x5A` | Whole circuit at typical with the trim from `make cal CORNER=tt`, F = CODE[4:0], every measurable coarse code (K = 0 to 26), delay and gain per code with the asked code marked |
 | `make check` | Builds the controller, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, the detector's balance point and the project's own tests |
 
-`make cal CORNER=ss_cold` runs the timing bench at that corner, prints the trim
-code and the fine step before and after the search, and writes the trim that
-`make typ` loads. `make core`, `make model`, `make logic` and `make datasheet`
+`make cal CORNER=ss_cold` runs the timing bench at that corner without
+mismatch, prints the trim code and the fine step before and after the search,
+and writes the trim that `make typ` loads. `make corners` runs every
+measurable coarse code at all four corners. `make core`, `make model`, `make logic` and `make datasheet`
 are not built yet and fail with a pointer to `signoff/pending`.
 
 ## Layout of the project
