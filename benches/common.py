@@ -201,12 +201,16 @@ def run_decks(decks, gigabytes, progress=False):
         return list(pool.map(one, [path for path, _ in decks]))
 
 
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def cpu_seconds():
+    """CPU time of this bench and of every ngspice run it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def fail(message):
+    """Print the CPU time spent so far, then the error, and exit non-zero."""
+    print(f"cpu_s = {cpu_seconds():.0f}", flush=True)
     print(f"bench error: {message}", file=sys.stderr)
     sys.exit(1)
 

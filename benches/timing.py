@@ -11,7 +11,6 @@ edge minus sampling edge, taken from the gates a few ns after a restart.
 
 import os
 import sys
-import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -261,7 +260,6 @@ def report_step(name, steps):
 def main():
     trim_out = os.environ.get("BANLAG_TRIM_OUT")
     corner = common.Corner()
-    started = clock.process_time()
 
     # The lines at the reset trim need no search, so they run beside it.
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -295,7 +293,7 @@ def main():
     report_step("fine_step_ps", calibrated_steps)
     report_boundary("boundary_error_ps", calibrated_steps, results, trim, boundary_pairs())
     report_boundary("boundary_error_uncal_ps", uncalibrated_steps, results, RESET_TRIM, boundary_pairs()[:1])
-    print(f"cpu_s = {clock.process_time() - started + common.child_cpu_seconds():.0f}")
+    print(f"cpu_s = {common.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

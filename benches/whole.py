@@ -11,7 +11,6 @@ BANLAG_MARK marks one coarse code.
 
 import os
 import sys
-import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -90,7 +89,6 @@ def main():
     corner = common.Corner()
     fine = int(os.environ.get("BANLAG_FINE", "0"))
     mark = os.environ.get("BANLAG_MARK")
-    started = clock.process_time()
 
     # The search is not run here while the replica line loses its pulses; the
     # timing bench runs it and prints its result.
@@ -147,7 +145,7 @@ def main():
     print(f"power_vdda_mw = {power[0] * 1e3:.3f}")
     print(f"power_vddd_mw = {power[1] * 1e3:.3f}")
     print(f"power_mw = {sum(power) * 1e3 + CONTROLLER_POWER_MW:.3f}")
-    print(f"cpu_s = {clock.process_time() - started + common.child_cpu_seconds():.0f}")
+    print(f"cpu_s = {common.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

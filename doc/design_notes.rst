@@ -78,7 +78,51 @@ A bench killed by its own time limit
    The first whole-circuit run of twelve codes at tt reached the bench's
    45-minute limit and lost every figure, because each group writes its
    waveforms only at the end of its run. The limits of the whole and timing
-   benches are now 105 minutes.
+   benches are now 100 minutes, and each of their runs is short enough to
+   finish well inside that (about 20 CPU-minutes at tt).
+
+Every corner in CI
+   CI first ran the whole and timing benches at tt alone, because the whole
+   bench needed about 290 CPU-minutes for eleven codes and the timing bench
+   about 180. Three changes brought both to every corner. The controller
+   takes the code on CODE when RSTN rises, so a whole-circuit run starts
+   without a load and needs 68 ns for two codes. The timing bench measures
+   the fine steps on the release lines alone, which cost a few minutes, and
+   takes the coarse boundaries of K = 4 to 8 and both guard codes from one
+   clock-path run at four codes, by reading the release edges of branch
+   s + 2m as those of branch s at code K + 2m. And every command bench uses
+   KLU. The whole bench also lost K = 27 for good, because its delay passes
+   the 8 ns marker period.
+
+Release side late at ss_cold
+   At ss_cold the start marker of the release side rose at 52.8 ns instead of
+   about 34.6 ns at tt, after the first hitless step, so the whole bench found
+   no window for the first code and stopped. The hitless step itself came on
+   time, so the controller's clock ran at its normal rate. The waveforms of
+   the phase generator in this run were not examined. Its block bench had
+   already shown it losing pulses at this corner, and it is the next fix.
+
+No clean tone at ss_hot
+   In the CI run at ss_hot the whole bench stopped because the marker delay
+   (5.24 ns) and the phase delay of the first code disagreed. The output
+   envelope there has extra dips and swings between 25 and 40 mV within one
+   code, so the output is not a delayed copy of the tone. The reset bench puts
+   the phase generator 105 ps off at this corner. The waveforms of the clock
+   path in this run were not examined further.
+
+Runs waiting on other benches' runs
+   In the first CI run with every corner, one run each of the whole bench at
+   tt and at ss_hot waited about 40 minutes for a slot, while later runs of
+   other benches took the free slots first, because a waiting run polls the
+   shared table and the first to look wins, which lengthened the 74-minute
+   run. Granting slots in the order of request is the next step.
+
+Fine lines alone at the reset trim
+   On their own, release lines A and B at the reset trim moved by 21 to 23 ps
+   a fine code at tt, about three times the 7.8 ps target, and lost their
+   pulses from F = 7 or 8 on. At trim 0, where the search ends, they lost
+   them already at F = 0. So neither the fine steps nor the boundary error can
+   be measured until the lines are redesigned.
 
 Block notes
 -----------

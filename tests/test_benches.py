@@ -1,3 +1,7 @@
+import re
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -130,3 +134,12 @@ def test_run_slot_waits_while_the_budget_is_held(tmp_path, monkeypatch):
     with common.run_slot(3.0):
         pass
     assert len(waits) == 1
+
+
+def test_a_failing_bench_still_prints_its_cpu_time():
+    environment = {key: value for key, value in common.os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(common.ROOT / "benches" / "whole.py")],
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode == 1
+    assert re.fullmatch(r"cpu_s = \d+\n", result.stdout)
+    assert "bench error: run this bench through signoff" in result.stderr

@@ -23,28 +23,44 @@ IREF ─► bias_mirrors ─► every bias current          controller ─► co
 
 This is the first whole circuit, every block as first-cut transistors with
 the controller joined by d_cosim. Every figure below comes from the
-schematic (no layout is drawn yet). The run named in each row made it.
-Rows that miss, and every part not built yet, are listed with their reasons
-in `signoff/pending`.
+schematic (no layout is drawn yet). Unless a row says otherwise, it comes
+from one clean-clone CI run (`bash .ci/run` with an empty HOME, 74 minutes of
+wall time on 8 cores). Rows that miss, and every part not built yet, are
+listed with their reasons in `signoff/pending`.
 
-| Row (specification limit) | Result at tt | Run that made it |
-|---|---|---|
-| Function at typical (delay error at most 10 ps) | 2.61 ps over K = 0, 4, 19 and 23 | `signoff sim signoff/banlag.toml whole --corner tt` |
-| Shortest delay (at most 0.75 ns) | 1.342 ns, missed | same run |
-| Longest delay (at least 5.5 ns) | 7.097 ns at K = 23 | same run |
-| Gain variation over coarse codes (at most 0.5 dB) | 0.905 dB, missed (odd K about 0.8 dB lower) | same run |
-| Power (at most 21 mW) | 22.77 mW, missed: 11.64 on VDDA, 10.63 on VDDD, and the controller's 0.5 mW budget | same run |
-| Boundary error after calibration (at most 10 ps) | not measured in either mismatch sample: the search ends on a rail (trim 0, CAL_FAIL), and the lines alone lose their pulses at F = 0 at trim 0 and at F = 7 or 8 at the reset trim | `signoff sim signoff/banlag.toml timing --corner tt` |
-| Input-referred noise (at most 8 nV/rtHz) | 10.07 nV/rtHz, missed (ss_hot 13.92) | noise bench, clean-clone CI run of the first whole circuit |
-| Reset alignment (project row, at most 10 ps) | 3.9 ps (ff_cold 1.8 ps; ss_hot 105 ps and ss_cold 495 ps, missed) | reset bench, clean-clone CI run of the first whole circuit |
-| Detector balance point (recorded) | -0.003 ps (ss_cold 0.50 ps) | detector deck, `make detector` |
+| Row (specification limit) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Function (delay error at most 10 ps, K = 0, 4, 19, 23) | 2.63 ps | not measured | not measured | 5.51 ps |
+| Shortest delay (at most 0.75 ns) | 1.342 ns, missed | not measured | not measured | 1.041 ns, missed |
+| Longest delay (at least 5.5 ns) | 7.097 ns | not measured | not measured | 6.801 ns |
+| Gain variation over coarse codes (at most 0.5 dB) | 0.954 dB, missed | not measured | not measured | 0.257 dB |
+| Power (at most 21 mW, typical only) | 22.80 mW, missed | | | |
+| Boundary error after calibration (at most 10 ps, two mismatch samples) | not measured | not measured | not measured | not measured |
+| Input-referred noise (at most 8 nV/rtHz, tt and ss_hot) | 10.07 nV/rtHz, missed | 13.92, missed | | |
+| Reset alignment (project row, at most 10 ps) | 3.9 ps | 105 ps, missed | 495 ps, missed | 1.8 ps |
 
-The chain gain at 1.0 GHz is about -5.4 dB for even K and -6.2 dB for odd K.
-At ss_cold the sample side starts its release marker about 18 ns late, after
-the first hitless step, so the whole bench finds no code window there
-(`signoff sim signoff/banlag.toml whole --corner ss_cold`). The spur,
-cancellation and model agreement rows wait for the model, and the logic rows
-for the logic bench and flow.
+Power at tt is 11.67 mW on VDDA and 10.63 mW on VDDD from the transistors,
+plus the controller's 0.5 mW budget. At ss_hot the output is no clean
+delayed tone (its envelope has extra dips, and the marker and phase delays of
+a code disagree), and at ss_cold the release side starts about 18 ns late,
+after the first hitless step, so the whole bench stops at both corners with
+that error. The reset bench shows the phase generator 105 and 495 ps off at
+these two corners. The search ends on a rail (trim 0, CAL_FAIL) at tt, ss_hot
+and ff_cold in both mismatch samples, and does not finish by 92 ns at ss_cold.
+The release lines alone lose their pulses from F = 7 or 8 on at the reset
+trim and at every F at trim 0, so no fine step and no boundary error can be
+measured. The detector's balance point, printed by `make detector` in the
+same run, is -0.003 ps at tt and 0.50 ps at ss_cold (recorded, it gates
+nothing).
+
+Every measurable coarse code at tt (K = 0 to 26, the reset trim) was run once
+outside CI with `BANLAG_ALL_CODES=1 signoff sim signoff/banlag.toml whole
+--corner tt`, as `make typ` does: delay error 3.48 ps over 27 codes (limit
+10 ps), shortest delay 1.342 ns, longest 7.843 ns at K = 26, gain variation
+1.10 dB. The chain gain at 1.0 GHz is about -5.5 dB for even K and -6.3 dB for
+odd K. `make corners` has not been run. The spur, cancellation and model
+agreement rows wait for the model, and the logic rows for the logic bench and
+flow.
 
 ## Simulation cost
 
@@ -62,15 +78,19 @@ K releases branch s + 2m exactly when a run at K + 2m would release branch s.
 
 Every command bench uses ngspice's KLU solver, which ran a whole-circuit run
 2.4 times faster than the Sparse solver with the same delays to 0.01 ps (see
-the design notes). At tt a whole-circuit run of 68 ns took about 19
-CPU-minutes, the whole bench 5,399 CPU-seconds for its two runs before that
-change (about 45 minutes of wall time), and the timing bench 2,255
-CPU-seconds a sample with KLU. All benches share one table of ngspice runs on
-the machine, so that together they start no more runs than the cores and the
+the design notes). All benches share one table of ngspice runs on the
+machine, so that together they start no more runs than the cores and the
 memory hold (a whole-circuit run takes about 2.6 GB at its peak).
 
-`make typ` and `make corners` run every measurable coarse code (K = 0 to 26)
-in four groups side by side.
+| Bench, CPU seconds in the CI run | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| whole (two runs) | 1,967 | failed before printing | failed before printing | 2,717 |
+| timing (each sample) | 2,277 and 2,338 | 1,903 and 1,915 | failed before printing | 2,998 and 2,945 |
+
+The whole bench needs about 33 CPU-minutes a corner at tt and 45 at ff_cold,
+over the 30-minute aim, and the timing bench about 38 and 50 a sample. The
+`signoff run` part of CI took 4,251 s of wall time. A bench that fails now
+prints its CPU seconds before it stops (added after that run).
 
 ## Tools
 
