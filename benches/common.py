@@ -104,7 +104,7 @@ WHOLE_RUN_GB = 2.6
 CLOCK_RUN_GB = 2.0
 SMALL_RUN_GB = 0.8
 SYSTEM_GB = 7.0               # kept for the decks that signoff runs itself (reset, noise) and the system
-RUNS_FILE = Path(tempfile.gettempdir()) / "banlag-ngspice-runs.json"
+RUNS_FILE = Path(tempfile.gettempdir()) / "banlag-ngspice-queue.json"
 WAIT_POLL = 5.0
 
 
@@ -124,38 +124,64 @@ def machine_budget():
 def run_slot(gigabytes):
     """Hold one core and `gigabytes` of the machine's budget for an ngspice run.
 
-    Every bench process on the machine shares one table of runs under a file
-    lock, so benches that signoff starts side by side cannot start more runs
-    than the cores and the memory hold. Runs of processes that have ended are
-    dropped from the table.
+    Every bench process on the machine shares one table of runs and one
+    queue under a file lock, so benches that signoff starts side by side
+    cannot start more runs than the cores and the memory hold. Runs start in
+    the order they were asked for, so a bench's later runs never wait behind
+    runs asked for after them. Entries of processes that have ended are
+    dropped.
     """
     cores, budget = machine_budget()
     token = f"{os.getpid()}-{uuid.uuid4().hex}"
-    while True:
-        with _locked_runs() as runs:
-            held = sum(size for _, size in runs.values())
-            if not runs or (len(runs) < cores and held + gigabytes <= budget):
-                runs[token] = (os.getpid(), gigabytes)
-                break
-        time.sleep(WAIT_POLL)
+    entry = (os.getpid(), gigabytes)
+    with _locked_table() as table:
+        table["queue"].append([token, *entry])
+    try:
+        while not _start_if_first(token, entry, cores, budget):
+            time.sleep(WAIT_POLL)
+    except BaseException:
+        with _locked_table() as table:
+            table["queue"] = [item for item in table["queue"] if item[0] != token]
+        raise
     try:
         yield
     finally:
-        with _locked_runs() as runs:
-            runs.pop(token, None)
+        with _locked_table() as table:
+            table["runs"].pop(token, None)
+
+
+def _start_if_first(token, entry, cores, budget):
+    with _locked_table() as table:
+        runs = table["runs"]
+        held = sum(size for _, size in runs.values())
+        fits = not runs or (len(runs) < cores and held + entry[1] <= budget)
+        waiting = [item[0] for item in table["queue"]]
+        if token not in waiting:
+            table["queue"].append([token, *entry])
+            return False
+        if waiting[0] != token or not fits:
+            return False
+        table["queue"].pop(0)
+        runs[token] = entry
+        return True
 
 
 @contextlib.contextmanager
-def _locked_runs():
+def _locked_table():
     with open(RUNS_FILE.with_suffix(".lock"), "a") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         try:
-            runs = json.loads(RUNS_FILE.read_text()) if RUNS_FILE.is_file() else {}
+            stored = json.loads(RUNS_FILE.read_text()) if RUNS_FILE.is_file() else {}
         except ValueError:
-            runs = {}
-        runs = {token: tuple(entry) for token, entry in runs.items() if _alive(entry[0])}
-        yield runs
-        RUNS_FILE.write_text(json.dumps(runs))
+            stored = {}
+        if not isinstance(stored, dict) or set(stored) != {"runs", "queue"}:
+            stored = {"runs": {}, "queue": []}
+        table = {
+            "runs": {token: tuple(entry) for token, entry in stored["runs"].items() if _alive(entry[0])},
+            "queue": [item for item in stored["queue"] if _alive(item[1])],
+        }
+        yield table
+        RUNS_FILE.write_text(json.dumps(table))
 
 
 def _alive(pid):

@@ -115,7 +115,8 @@ Runs waiting on other benches' runs
    tt and at ss_hot waited about 40 minutes for a slot, while later runs of
    other benches took the free slots first, because a waiting run polls the
    shared table and the first to look wins, which lengthened the 74-minute
-   run. Granting slots in the order of request is the next step.
+   run. Runs now start in the order they were asked for, from one queue in
+   the same table.
 
 Fine lines alone at the reset trim
    On their own, release lines A and B at the reset trim moved by 21 to 23 ps

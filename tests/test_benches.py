@@ -106,34 +106,44 @@ def test_restart_preset_follows_the_release_slot_formula():
         assert level["F0"] == 1 and level["F2"] == 1 and level["F1"] == 0
 
 
-def test_run_slots_share_one_table_and_drop_ended_processes(tmp_path, monkeypatch):
-    monkeypatch.setattr(common, "RUNS_FILE", tmp_path / "runs.json")
+@pytest.fixture
+def table(tmp_path, monkeypatch):
+    monkeypatch.setattr(common, "RUNS_FILE", tmp_path / "queue.json")
     monkeypatch.setattr(common, "machine_budget", lambda: (2, 5.0))
-    (tmp_path / "runs.json").write_text('{"gone": [999999999, 4.0]}')
+    return tmp_path / "queue.json"
+
+
+def test_run_slots_share_one_table_and_drop_ended_processes(table):
+    table.write_text('{"runs": {"gone": [999999999, 4.0]}, "queue": [["late", 999999999, 1.0]]}')
     with common.run_slot(3.0):
-        with common._locked_runs() as runs:
-            assert [size for _, size in runs.values()] == [3.0]
-    with common._locked_runs() as runs:
-        assert runs == {}
+        with common._locked_table() as shared:
+            assert [size for _, size in shared["runs"].values()] == [3.0]
+            assert shared["queue"] == []
+    with common._locked_table() as shared:
+        assert shared == {"runs": {}, "queue": []}
 
 
-def test_run_slot_waits_while_the_budget_is_held(tmp_path, monkeypatch):
-    monkeypatch.setattr(common, "RUNS_FILE", tmp_path / "runs.json")
-    monkeypatch.setattr(common, "machine_budget", lambda: (2, 5.0))
-    monkeypatch.setattr(common, "WAIT_POLL", 0.01)
-    waits = []
+def test_run_slot_waits_for_memory_and_for_earlier_requests(table, monkeypatch):
+    own = common.os.getpid()
+    with common._locked_table() as shared:
+        shared["runs"]["other"] = (own, 3.0)
+        shared["queue"].append(["earlier", own, 0.5])
+    steps = []
 
     def sleep(seconds):
-        waits.append(seconds)
-        with common._locked_runs() as runs:
-            runs.pop("other")
+        # The earlier request leaves the queue first, and the memory frees after it
+        with common._locked_table() as shared:
+            if shared["queue"][0][0] == "earlier":
+                steps.append("earlier first")
+                shared["queue"].pop(0)
+            else:
+                steps.append("memory freed")
+                shared["runs"].pop("other")
 
     monkeypatch.setattr(common.time, "sleep", sleep)
-    with common._locked_runs() as runs:
-        runs["other"] = (common.os.getpid(), 3.0)
     with common.run_slot(3.0):
         pass
-    assert len(waits) == 1
+    assert steps == ["earlier first", "memory freed"]
 
 
 def test_a_failing_bench_still_prints_its_cpu_time():
