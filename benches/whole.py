@@ -1,5 +1,5 @@
-"""Whole circuit with its controller: both ends of the coarse window, odd and
-even, and one hitless +4 step in each run.
+"""Whole circuit with its controller: the low end of the coarse window and a
+code near its top, odd and even, and one hitless +4 step in each run.
 
 Each run takes its first code from CODE when RSTN rises and then steps by +4
 without a restart. CI runs two runs a corner; BANLAG_ALL_CODES runs every
