@@ -98,10 +98,11 @@ def deck_head(corner, title):
     return sweep_head(corner, title) + controller_models(corner) + "\n"
 
 
-# Resident memory of one ngspice run at its peak, in GB. A run of the whole
-# circuit holds about 2.2 and peaks near 2.6, mostly from the kit's models.
-WHOLE_RUN_GB = 2.6
-CLOCK_RUN_GB = 2.0
+# Resident memory of one ngspice run at its peak, in GiB, as MemTotal counts
+# it. A run of the whole circuit held 2.17 in CI and the clock path 1.87,
+# mostly the kit's models. Each budget leaves about 0.2 above that.
+WHOLE_RUN_GB = 2.4
+CLOCK_RUN_GB = 2.1
 SMALL_RUN_GB = 0.8
 SYSTEM_GB = 7.0               # kept for the decks that signoff runs itself (reset, noise) and the system
 RUNS_FILE = Path(tempfile.gettempdir()) / "banlag-ngspice-queue.json"

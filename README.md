@@ -80,7 +80,7 @@ Every command bench uses ngspice's KLU solver, which ran a whole-circuit run
 2.4 times faster than the Sparse solver with the same delays to 0.01 ps (see
 the design notes). All benches share one table of ngspice runs on the
 machine, so that together they start no more runs than the cores and the
-memory hold (a whole-circuit run takes about 2.6 GB at its peak), in the
+memory hold (a whole-circuit run held 2.17 GiB in CI), in the
 order they were asked for.
 
 | Bench, CPU seconds in the CI run | tt | ss_hot | ss_cold | ff_cold |
