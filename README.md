@@ -24,8 +24,9 @@ IREF ─► bias_mirrors ─► every bias current          controller ─► co
 This is the first whole circuit, every block as first-cut transistors with
 the controller joined by d_cosim. Every figure below comes from the
 schematic (no layout is drawn yet). Unless a row says otherwise, it comes
-from one clean-clone CI run (`bash .ci/run` with an empty HOME, 74 minutes of
-wall time on 8 cores). Rows that miss, and every part not built yet, are
+from one clean-clone CI run (`bash .ci/run` with an empty HOME, 4,683 s or
+78 minutes of wall time on 8 cores, on the commit that set the run budgets
+from resident memory). Rows that miss, and every part not built yet, are
 listed with their reasons in `signoff/pending`.
 
 | Row (specification limit) | tt | ss_hot | ss_cold | ff_cold |
@@ -85,13 +86,15 @@ order they were asked for.
 
 | Bench, CPU seconds in the CI run | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| whole (two runs) | 1,967 | failed before printing | failed before printing | 2,717 |
-| timing (each sample) | 2,277 and 2,338 | 1,903 and 1,915 | failed before printing | 2,998 and 2,945 |
+| whole (two runs) | 2,027 | 1,575 (stopped) | 1,710 (stopped) | 2,849 |
+| timing (each sample) | 2,414 and 2,418 | 1,938 and 1,887 | 1,176 and 1,179 (search did not finish) | 3,041 and 3,034 |
 
-The whole bench needs about 33 CPU-minutes a corner at tt and 45 at ff_cold,
-over the 30-minute aim, and the timing bench about 38 and 50 a sample. The
-`signoff run` part of CI took 4,251 s of wall time. A bench that fails now
-prints its CPU seconds before it stops (added after that run).
+The whole bench needs about 34 CPU-minutes a corner at tt and 47 at ff_cold,
+over the 30-minute aim, and the timing bench about 40 and 51 a sample. The
+benches together took about 420 CPU-minutes, and the `signoff run` part of
+CI 4,503 s of wall time, over the 60-minute aim for CI. A timing sample is a
+chain of two runs (the search, then the sweep at the trim found), and signoff
+runs at most eight bench points at once, so the last samples start late.
 
 ## Tools
 
