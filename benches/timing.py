@@ -31,10 +31,12 @@ FIRST_RESTART = 10e-9
 WINDOW = (1e-9, 4.5e-9)        # after a start marker
 GATES = [f"s{branch}" for branch in range(32)] + [f"r{branch}" for branch in range(32)]
 
-# A run at (K, F) releases branch s + 2m exactly when a run at (K + 2m, F)
-# would release branch s, because the release ring is the same ring started at
-# another slot. So four codes give every coarse boundary from K_FIRST on, and
-# the guard codes at both ends of the window.
+# A run at (K, F) releases branch s + 2m in the slot and on the release phase
+# where a run at (K + 2m, F) would release branch s, because the release ring
+# is the same ring started at another slot. Only the branch's own enable
+# driver differs, and a code's delay averages every branch in its window. So
+# four codes give every coarse boundary from K_FIRST on, and the guard codes
+# at both ends of the window.
 CALIBRATED_RUNS = [32 * K_FIRST, 32 * K_FIRST + 31, 32 * (K_FIRST + 1), 32 * (K_FIRST + 1) + 31]
 UNCALIBRATED_RUNS = [32 * K_FIRST + 31, 32 * (K_FIRST + 1)]
 
@@ -277,9 +279,11 @@ def main():
     path, text = sweep_deck(corner, corner.folder / "sweep", plan)
     with ThreadPoolExecutor(max_workers=2) as pool:
         sweeping = pool.submit(common.run_decks, [(path, text)], common.CLOCK_RUN_GB)
-        calibrated_steps = pool.submit(lines_run, corner, trim)
+        if trim == RESET_TRIM:
+            calibrated_steps = uncalibrated_steps
+        else:
+            calibrated_steps = pool.submit(lines_run, corner, trim).result()
         sweeping.result()
-        calibrated_steps = calibrated_steps.result()
     time, data = waves.read_wrdata(path.parent / "gates.txt", GATES + ["start"])
     results = code_timing(time, data, corner.vddd, plan)
 

@@ -75,7 +75,9 @@ fine code on the release lines alone at the reset trim and at the trim
 found, and one clock-path run that restarts the release side at four codes
 with the trim found and two with the reset trim. The coarse boundaries of
 K = 4 to 8 and both guard codes come from those four codes, because a run at
-K releases branch s + 2m exactly when a run at K + 2m would release branch s.
+K releases branch s + 2m in the slot and on the release phase where a run at
+K + 2m would release branch s. Only that branch's own enable driver differs,
+and each code's delay is a mean over every branch in its window.
 
 Every command bench uses ngspice's KLU solver, which ran a whole-circuit run
 2.4 times faster than the Sparse solver with the same delays to 0.01 ps (see
