@@ -3,7 +3,7 @@
 from benches import common
 from measure import waves
 
-SEARCH_STOP = 92e-9           # CAL_DONE rises near 87.5 ns
+SEARCH_STOP = 120e-9          # CAL_DONE rises near 87.5 ns at tt and 109.3 ns at ss_cold
 STATUS = [f"trim_out{bit}" for bit in range(7)] + ["cal_done", "cal_fail"]
 
 

@@ -118,6 +118,13 @@ Runs waiting on other benches' runs
    run. Runs now start in the order they were asked for, from one queue in
    the same table.
 
+Search cut short at ss_cold
+   The search run was shortened to 92 ns after CAL_DONE rose at 87.5 ns at
+   tt. In CI the search at ss_cold then reported that it had not finished.
+   A 140 ns run at ss_cold showed CAL_DONE at 109.3 ns, with the same trim 0
+   and CAL_FAIL as at the other corners. Why CAL_DONE comes 22 ns later
+   there was not examined. The search now runs for 120 ns.
+
 Fine lines alone at the reset trim
    On their own, release lines A and B at the reset trim moved by 21 to 23 ps
    a fine code at tt, about three times the 7.8 ps target, and lost their

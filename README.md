@@ -47,7 +47,10 @@ a code disagree), and at ss_cold the release side starts about 18 ns late,
 after the first hitless step, so the whole bench stops at both corners with
 that error. The reset bench shows the phase generator 105 and 495 ps off at
 these two corners. The search ends on a rail (trim 0, CAL_FAIL) at tt, ss_hot
-and ff_cold in both mismatch samples, and does not finish by 92 ns at ss_cold.
+and ff_cold in both mismatch samples. At ss_cold it did not finish inside the
+bench's 92 ns, because CAL_DONE rises only at 109.3 ns there (a search run of
+140 ns outside CI, which also ended at trim 0 with CAL_FAIL), so the search now
+runs for 120 ns. That change came after the CI run.
 The release lines alone lose their pulses from F = 7 or 8 on at the reset
 trim and at every F at trim 0, so no fine step and no boundary error can be
 measured. The detector's balance point, printed by `make detector` in the
@@ -70,7 +73,7 @@ controller takes its first code when RSTN rises, so a whole-circuit run needs
 no separate load. The whole bench runs two whole-circuit runs a corner, side
 by side: K = 0 with a hitless step to K = 4, and K = 19 with a step to K = 23,
 68 ns each. The timing bench runs, for each of two fixed-seed mismatch samples
-at every corner, the search on the clock and calibration path (92 ns), every
+at every corner, the search on the clock and calibration path (120 ns), every
 fine code on the release lines alone at the reset trim and at the trim
 found, and one clock-path run that restarts the release side at four codes
 with the trim found and two with the reset trim. The coarse boundaries of
