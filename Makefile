@@ -77,7 +77,7 @@ typ: ctrl $(PYTHON)
 	    BANLAG_MARK=$$(( ($(CODE) >> 5) & 31 )) signoff sim $(CONFIG) whole --corner tt
 	@sed -n '/^  K /,/^cpu_s/p' build/signoff/banlag.sim.whole/spec/whole/tt/command.log
 
-# Every valid coarse code at the corners that CI runs on a few codes; the logs
+# Coarse codes 0 to 26 at the corners that CI runs on a few codes; the logs
 # are the record.
 corners: ctrl $(PYTHON)
 	mkdir -p build/corners

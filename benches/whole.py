@@ -2,8 +2,8 @@
 code near its top, odd and even, and one hitless +4 step in each run.
 
 Each run takes its first code from CODE when RSTN rises and then steps by +4
-without a restart. CI runs two runs a corner; BANLAG_ALL_CODES runs every
-valid code in four groups. The trim comes from BANLAG_TRIM_FILE, or else the
+without a restart. CI runs two runs a corner; BANLAG_ALL_CODES runs K = 0
+to 26 in four groups. The trim comes from BANLAG_TRIM_FILE, or else the
 reset trim is loaded. Delay is the phase delay of the 1.0 GHz component with
 the whole periods from the envelope marker. BANLAG_FINE sets F (default 0) and
 BANLAG_MARK marks one coarse code.
@@ -35,9 +35,10 @@ NAMES = ["rfin", "outp", "outn", "hold", "start", "idda", "iddd"]
 
 
 RESET_TRIM = 64
-# K = 27 is left out even with BANLAG_ALL_CODES: with this release latency its
-# delay passes the 8 ns marker period, so the marker cannot count its whole
-# periods. The high run stays a few codes lower for the slower corners.
+# K = 27 is left out even with BANLAG_ALL_CODES. At tt its release runs into
+# the branch's next track, so it gives no delayed copy, and its delay would
+# pass the 8 ns marker period. The high run stays a few codes lower for the
+# slower corners.
 CI_CODES = {"low": [0, 4], "high": [19, 23]}
 
 

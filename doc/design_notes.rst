@@ -132,6 +132,59 @@ Fine lines alone at the reset trim
    them already at F = 0. So neither the fine steps nor the boundary error can
    be measured until the lines are redesigned.
 
+Release lines at ss
+   The whole bench stopped with an error at ss_hot and ss_cold, so the
+   results read "not measured" there, and the phase generator was named as
+   the likely cause. Runs of release line A alone at ss and 1.62 V, at both
+   ends of the temperature range, then passed no pulse even at F = 0, at the
+   reset trim and at the full trim, with the bench's clock and with a sine.
+   At ss_cold the sample phase generator also loses pulses. No delayed copy
+   of the tone exists at either ss corner, so the function, delay and gain
+   rows fail there. These runs were made outside the project's benches, and
+   their decks are not in the project. The lines are the next fix.
+
+Boundary error fails at every corner
+   The boundary row read "not measured", but it fails at every corner. The
+   search ends on a rail with CAL_FAIL, because the replica line passes no
+   pulse at the reset trim or at the full trim. On line A alone at tt and the
+   full trim, F3 alone moves the rising edge less than F2 alone, so the fine
+   code is not monotonic. In mismatch samples at tt at the reset trim, line A
+   of one sample passed no pulse at all, and in others line B sat well away
+   from its 250 ps spacing behind line A. These runs were also made outside
+   the project's benches.
+
+Image of the odd codes
+   Odd coarse codes are released through CKB, where lines A and B take CK and
+   CKB the other way round from the sample side. Whole-circuit runs at tt
+   with two tones (1.0 and 1.0625 GHz), repeated with the carrier 90 degrees
+   later against the clock, separate each code's direct transfer at 1.0 GHz
+   from the image that lands on the carrier there, at a quarter of the
+   sample rate. Odd codes carry an image far above that of even codes and
+   above the spur limit, without mismatch, and a matching tone appears beside
+   the 1.0625 GHz input. With the image set aside, the codes agree closely in
+   delay and gain. With it, the delay and gain of an odd code at exactly
+   1.0 GHz move either way with the carrier's phase against the clock. Our
+   whole bench runs at one carrier phase and read this as odd K sitting below
+   even K. So the function and gain figures hold at that phase only, the gain
+   row misses for this reason, and the spur row is missed on the transistors
+   before any mismatch. No fix is chosen yet.
+
+Top coarse code
+   No bench ran K = 27, because its delay would pass the envelope marker's
+   8 ns period, and the design review called K = 0 to 27 the valid window. A
+   run at tt with F = 0 showed no delayed copy at K = 27. Its 1.0 GHz delay
+   read far from the expected value and moved between two windows, because
+   the release ends after the branch has started to track again. The
+   first-cut line's t0 adds to the release latency. The controller accepts
+   K = 27 without ERR. The timing bench's end guard margin cannot show this,
+   because it counts to the first track after the release ends. The highest
+   code that works at each corner has not been measured.
+
+Gain code of the power and noise figures
+   The whole bench and the noise deck drive both gain pins high (GAIN = 3),
+   and the power and noise figures did not say so. At GAIN = 0 the noise
+   estimate is higher and the power lower. Both figures now name the code.
+
 Block notes
 -----------
 

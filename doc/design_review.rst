@@ -22,7 +22,9 @@ Runs marked *with its part* arrive together with the part they test.
      - Blocks the product
      - Each fine delay line has its own selector, loaded alike in both states,
        that passes CK for even K and CKB for odd K. The replica has the same
-       selector held on CK.
+       selector held on CK. Odd codes then carry the image of the odd/even
+       release imbalance on the carrier, so their delay and gain at 1.0 GHz
+       move with the carrier's phase, and the spur misses.
      - ``whole`` bench (K = 0, 4, 19 and 23 in CI at every corner, every
        measurable code in ``make typ`` and ``make corners``); ``timing`` bench
        (boundaries K to K + 1 for four consecutive K)
@@ -80,11 +82,13 @@ Runs marked *with its part* arrive together with the part they test.
    * - 8
      - K = 29 with F = 31 runs a release into the branch's next track.
      - Risk
-     - The valid window is K = 0 to 27, fixed in the controller, which refuses
-       other codes with ERR.
-     - ``timing`` bench prints both guard margins at every corner (K = 0 and
-       K = 27 at F = 31); ``whole`` bench runs K = 0 and K = 23, because the
-       delay of K = 27 passes the 8 ns marker period
+     - The controller accepts K = 0 to 27 and refuses other codes with ERR.
+       K = 27 gives no delayed copy at tt, because its release runs into
+       the branch's next track.
+     - Not covered. No bench runs K = 27, because its delay would pass the
+       8 ns marker period. The ``timing`` bench prints both guard margins
+       (K = 0, and K = 27 at F = 31), but its end margin counts to the first
+       track after the release ends, so it cannot show this overlap.
    * - 9
      - Noise added after the hold reaches the input through a gain near 0.54
        and misses the hold sinc, about 8.5 nV/rtHz at ss_hot.

@@ -31,39 +31,46 @@ listed with their reasons in `signoff/pending`.
 
 | Row (specification limit) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Function (delay error at most 10 ps, K = 0, 4, 19, 23) | 2.63 ps | not measured | not measured | 5.51 ps |
-| Shortest delay (at most 0.75 ns) | 1.342 ns, missed | not measured | not measured | 1.041 ns, missed |
-| Longest delay (at least 5.5 ns) | 7.097 ns | not measured | not measured | 6.801 ns |
-| Gain variation over coarse codes (at most 0.5 dB) | 0.954 dB, missed | not measured | not measured | 0.257 dB |
-| Power (at most 21 mW, typical only) | 22.80 mW, missed | | | |
-| Boundary error after calibration (at most 10 ps, two mismatch samples) | not measured | not measured | not measured | not measured |
-| Input-referred noise (at most 8 nV/rtHz, tt and ss_hot) | 10.07 nV/rtHz, missed | 13.92, missed | | |
+| Function (delay error at most 10 ps, K = 0, 4, 19, 23) | 2.63 ps, at one carrier phase; at exactly 1.0 GHz the delay and gain of odd codes move with the carrier's phase against the clock | fails: no delayed copy of the tone (the release lines pass no pulse at ss) | fails: no delayed copy of the tone (the release lines pass no pulse at ss) | 5.51 ps, at one carrier phase; at exactly 1.0 GHz the delay and gain of odd codes move with the carrier's phase against the clock |
+| Shortest delay (at most 0.75 ns) | 1.342 ns, missed | fails: no delayed copy of the tone (the release lines pass no pulse at ss) | fails: no delayed copy of the tone (the release lines pass no pulse at ss) | 1.041 ns, missed |
+| Longest delay (at least 5.5 ns) | 7.097 ns | fails: no delayed copy of the tone (the release lines pass no pulse at ss) | fails: no delayed copy of the tone (the release lines pass no pulse at ss) | 6.801 ns |
+| Gain variation over coarse codes (at most 0.5 dB) | 0.954 dB, missed, at one carrier phase; at exactly 1.0 GHz the delay and gain of odd codes move with the carrier's phase against the clock | fails: no delayed copy of the tone (the release lines pass no pulse at ss) | fails: no delayed copy of the tone (the release lines pass no pulse at ss) | 0.257 dB, at one carrier phase; at exactly 1.0 GHz the delay and gain of odd codes move with the carrier's phase against the clock |
+| Power (at most 21 mW, typical only) | 22.80 mW at GAIN = 3, missed | | | |
+| Boundary error after calibration (at most 10 ps, two mismatch samples) | fails at every corner: the search ends on a rail, the fine code is not monotonic, a release line can lose its pulses under mismatch, and odd codes carry the image of the odd/even release imbalance | fails | fails | fails |
+| Input-referred noise (at most 8 nV/rtHz, tt and ss_hot) | 10.07 nV/rtHz at GAIN = 3, missed | 13.92 at GAIN = 3, missed | | |
 | Reset alignment (project row, at most 10 ps) | 3.9 ps | 105 ps, missed | 495 ps, missed | 1.8 ps |
 
-Power at tt is 11.67 mW on VDDA and 10.63 mW on VDDD from the transistors,
-plus the controller's 0.5 mW budget. At ss_hot the output is no clean
-delayed tone (its envelope has extra dips, and the marker and phase delays of
-a code disagree), and at ss_cold the release side starts about 18 ns late,
-after the first hitless step, so the whole bench stops at both corners with
-that error. The reset bench shows the phase generator 105 and 495 ps off at
-these two corners. The search ends on a rail (trim 0, CAL_FAIL) at tt, ss_hot
-and ff_cold in both mismatch samples. At ss_cold it did not finish inside the
-bench's 92 ns, because CAL_DONE rises only at 109.3 ns there (a search run of
-140 ns outside CI, which also ended at trim 0 with CAL_FAIL), so the search now
-runs for 120 ns. That change came after the CI run.
-The release lines alone lose their pulses from F = 7 or 8 on at the reset
-trim and at every F at trim 0, so no fine step and no boundary error can be
-measured. The detector's balance point, printed by `make detector` in the
-same run, is -0.003 ps at tt and 0.50 ps at ss_cold (recorded, it gates
-nothing).
+Power at tt is 11.67 mW on VDDA and 10.63 mW on VDDD from the transistors at
+GAIN = 3, plus the controller's 0.5 mW budget. At ss_hot and ss_cold the
+release lines pass no pulse, so no delayed copy of the tone exists at either
+corner. The whole bench stops at both corners with an error. At ss_hot the
+output envelope has extra dips and the marker and phase delays of a code
+disagree, and at ss_cold the release side starts about 18 ns late, after the
+first hitless step. The reset bench shows the phase generator 105 and 495 ps
+off at these two corners. The search ends on a rail (trim 0, CAL_FAIL) at tt,
+ss_hot and ff_cold in both mismatch samples. At ss_cold it did not finish
+inside the bench's 92 ns, because CAL_DONE rises only at 109.3 ns there (a
+search run of 140 ns outside CI, which also ended at trim 0 with CAL_FAIL), so
+the search now runs for 120 ns. That change came after the CI run. The release
+lines alone lose their pulses from F = 7 or 8 on at the reset trim and at
+every F at trim 0, so the timing bench prints no fine step and no boundary
+error. The detector's balance point, printed by `make detector` in the same
+run, is -0.003 ps at tt and 0.50 ps at ss_cold (recorded, it gates nothing).
 
 Every measurable coarse code at tt (K = 0 to 26, the reset trim) was run once
 outside CI with `BANLAG_ALL_CODES=1 signoff sim signoff/banlag.toml whole
---corner tt`, as `make typ` does: delay error 3.48 ps over 27 codes (limit
-10 ps), shortest delay 1.342 ns, longest 7.843 ns at K = 26, gain variation
-1.10 dB. The chain gain at 1.0 GHz is about -5.5 dB for even K and -6.3 dB for
-odd K. `make corners` has not been run. The spur, cancellation and model
-agreement rows wait for the model, and the logic rows for the logic bench and
+--corner tt`, as `make typ` does: delay error 3.48 ps over 27 codes (limit 10
+ps), shortest delay 1.342 ns, longest 7.843 ns at K = 26, gain variation 1.10
+dB. The chain gain at 1.0 GHz is about -5.5 dB for even K and -6.3 dB for odd
+K in that run. These figures hold at the bench's carrier phase only. Odd codes
+are released through CKB and carry the image of the odd/even release imbalance
+on the carrier, so at exactly 1.0 GHz the delay and gain of odd codes move
+with the carrier's phase against the clock. The controller accepts K = 0 to
+27, but K = 27 gives no delayed copy at tt, because its release runs into the
+branch's next track. `make corners` has not been run. The spur row is missed
+on the transistors already, because the odd codes carry that image above the
+limit without mismatch. Its bench waits for the model, as do the cancellation
+and model agreement rows, and the logic rows wait for the logic bench and
 flow.
 
 ## Simulation cost
