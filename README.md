@@ -21,13 +21,13 @@ IREF ─► bias_mirrors ─► every bias current          controller ─► co
 
 ## Results
 
-This is the first whole circuit, every block as first-cut transistors with
-the controller joined by d_cosim. Every figure below comes from the
-schematic (no layout is drawn yet). Unless a row says otherwise, it comes
-from one clean-clone CI run (`bash .ci/run` with an empty HOME, 4,683 s or
-78 minutes of wall time on 8 cores, on the commit that set the run budgets
-from resident memory). Rows that miss, and every part not built yet, are
-listed with their reasons in `signoff/pending`.
+This is the first whole circuit, every block as first-cut transistors with the
+controller joined by d_cosim. Every figure below comes from the schematic (no
+layout is drawn yet). Unless a row says otherwise, it comes from one
+clean-clone CI run (`bash .ci/run` with an empty HOME, 3,329 s or 55 minutes
+of wall time on 8 cores, on the commit that rewrote these results for the ss
+corners, the boundary error and the odd codes). Rows that miss, and every part
+not built yet, are listed with their reasons in `signoff/pending`.
 
 | Row (specification limit) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -47,15 +47,12 @@ corner. The whole bench stops at both corners with an error. At ss_hot the
 output envelope has extra dips and the marker and phase delays of a code
 disagree, and at ss_cold the release side starts about 18 ns late, after the
 first hitless step. The reset bench shows the phase generator 105 and 495 ps
-off at these two corners. The search ends on a rail (trim 0, CAL_FAIL) at tt,
-ss_hot and ff_cold in both mismatch samples. At ss_cold it did not finish
-inside the bench's 92 ns, because CAL_DONE rises only at 109.3 ns there (a
-search run of 140 ns outside CI, which also ended at trim 0 with CAL_FAIL), so
-the search now runs for 120 ns. That change came after the CI run. The release
-lines alone lose their pulses from F = 7 or 8 on at the reset trim and at
-every F at trim 0, so the timing bench prints no fine step and no boundary
-error. The detector's balance point, printed by `make detector` in the same
-run, is -0.003 ps at tt and 0.50 ps at ss_cold (recorded, it gates nothing).
+off at these two corners. The search ends on a rail (trim 0, CAL_FAIL) at
+every corner in both mismatch samples. The release lines alone lose their
+pulses from F = 7 or 8 on at the reset trim and at every F at trim 0, so the
+timing bench prints no fine step and no boundary error. The detector's balance
+point, printed by `make detector` in the same run, is -0.003 ps at tt and 0.50
+ps at ss_cold (recorded, it gates nothing).
 
 Every measurable coarse code at tt (K = 0 to 26, the reset trim) was run once
 outside CI with `BANLAG_ALL_CODES=1 signoff sim signoff/banlag.toml whole
@@ -93,20 +90,22 @@ Every command bench uses ngspice's KLU solver, which ran a whole-circuit run
 2.4 times faster than the Sparse solver with the same delays to 0.01 ps (see
 the design notes). All benches share one table of ngspice runs on the
 machine, so that together they start no more runs than the cores and the
-memory hold (a whole-circuit run held 2.17 GiB in CI), in the
+memory hold (a whole-circuit run held 2.17 GiB in an earlier CI run), in the
 order they were asked for.
 
 | Bench, CPU seconds in the CI run | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| whole (two runs) | 2,027 | 1,575 (stopped) | 1,710 (stopped) | 2,849 |
-| timing (each sample) | 2,414 and 2,418 | 1,938 and 1,887 | 1,176 and 1,179 (search did not finish) | 3,041 and 3,034 |
+| whole (two runs) | 1,201 | 886 (stopped) | 969 (stopped) | 1,638 |
+| timing (each sample) | 1,476 and 1,501 | 1,222 and 1,230 | 1,285 and 1,339 | 2,064 and 2,073 |
 
-The whole bench needs about 34 CPU-minutes a corner at tt and 47 at ff_cold,
-over the 30-minute aim, and the timing bench about 40 and 51 a sample. The
-benches together took about 420 CPU-minutes, and the `signoff run` part of
-CI 4,503 s of wall time, over the 60-minute aim for CI. A timing sample is a
-chain of two runs (the search, then the sweep at the trim found), and signoff
-runs at most eight bench points at once, so the last samples start late.
+The whole bench needs about 20 CPU-minutes a corner at tt and 27 at ff_cold,
+and the timing bench about 25 and 35 a sample. The whole and timing benches
+together took about 281 CPU-minutes, and the `signoff run` part of CI 3,238 s
+of wall time, inside the 60-minute bound for CI and over its 30-minute aim.
+The same netlists took about 420 CPU-minutes in the CI run before this one,
+and why they took fewer now was not examined. A timing sample is a chain of
+two runs (the search, then the sweep at the trim found), and signoff runs at
+most eight bench points at once, so the last samples start late.
 
 ## Tools
 
