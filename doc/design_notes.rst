@@ -160,8 +160,8 @@ Image of the odd codes
    later against the clock, separate each code's direct transfer at 1.0 GHz
    from the image that lands on the carrier there, at a quarter of the
    sample rate. Odd codes carry an image far above that of even codes and
-   above the spur limit, without mismatch, and a matching tone appears beside
-   the 1.0625 GHz input. With the image set aside, the codes agree closely in
+   above the spur limit, without mismatch, and the 1.0625 GHz tone gets its
+   image at 0.9375 GHz. With the image set aside, the codes agree closely in
    delay and gain. With it, the delay and gain of an odd code at exactly
    1.0 GHz move either way with the carrier's phase against the clock. Our
    whole bench runs at one carrier phase and read this as odd K sitting below

@@ -51,24 +51,24 @@ off at these two corners. The search ends on a rail (trim 0, CAL_FAIL) at
 every corner in both mismatch samples. The release lines alone lose their
 pulses from F = 7 or 8 on at the reset trim and at every F at trim 0, so the
 timing bench prints no fine step and no boundary error. The detector's balance
-point, printed by `make detector` in the same run, is -0.003 ps at tt and 0.50
-ps at ss_cold (recorded, it gates nothing).
+point, printed by `make detector` in the same run, is -0.003 ps at tt and
+0.50 ps at ss_cold (recorded, it gates nothing).
 
 Every measurable coarse code at tt (K = 0 to 26, the reset trim) was run once
 outside CI with `BANLAG_ALL_CODES=1 signoff sim signoff/banlag.toml whole
---corner tt`, as `make typ` does: delay error 3.48 ps over 27 codes (limit 10
-ps), shortest delay 1.342 ns, longest 7.843 ns at K = 26, gain variation 1.10
-dB. The chain gain at 1.0 GHz is about -5.5 dB for even K and -6.3 dB for odd
-K in that run. These figures hold at the bench's carrier phase only. Odd codes
-are released through CKB and carry the image of the odd/even release imbalance
-on the carrier, so at exactly 1.0 GHz the delay and gain of odd codes move
-with the carrier's phase against the clock. The controller accepts K = 0 to
-27, but K = 27 gives no delayed copy at tt, because its release runs into the
-branch's next track. `make corners` has not been run. The spur row is missed
-on the transistors already, because the odd codes carry that image above the
-limit without mismatch. Its bench waits for the model, as do the cancellation
-and model agreement rows, and the logic rows wait for the logic bench and
-flow.
+--corner tt`, as `make typ` does: delay error 3.48 ps over 27 codes (limit
+10 ps), shortest delay 1.342 ns, longest 7.843 ns at K = 26, gain variation
+1.10 dB. The chain gain at 1.0 GHz is about -5.5 dB for even K and -6.3 dB for
+odd K in that run. These figures hold at the bench's carrier phase only. Odd
+codes are released through CKB and carry the image of the odd/even release
+imbalance on the carrier, so at exactly 1.0 GHz the delay and gain of odd
+codes move with the carrier's phase against the clock. The controller accepts
+K = 0 to 27, but K = 27 gives no delayed copy at tt, because its release runs
+into the branch's next track. `make corners` has not been run. The spur row is
+missed on the transistors already, because the odd codes carry that image
+above the limit without mismatch. Its bench waits for the model, as do the
+cancellation and model agreement rows, and the logic rows wait for the logic
+bench and flow.
 
 ## Simulation cost
 
