@@ -56,5 +56,6 @@ let sign_ok = (tran1.up_start lt 0.5) * (tran1.up_end gt 0.5) * (down_start gt 0
 print balance_ps
 print hysteresis_ps
 print sign_ok
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end

@@ -82,6 +82,7 @@ echo "held_uv = $held_uv"
 echo "hold_gain = $hold_gain"
 echo "path_gain = $path_gain"
 echo "release_out_nv = $&release_out_nv"
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 
 .end

@@ -194,5 +194,6 @@ print first_p2_after_p0_ps first_g1_after_g0_ps first_g4_after_g0_ps
 print power_receiver_mw power_phase_generator_mw power_sequencer_mw
 print release_a_in_cycle_ps release_a_g4_after_cycle_ns release_a_step_4_5_ps release_a_step_5_6_ps release_a_step_6_7_ps release_a_step_7_8_ps
 print release_b_in_cycle_ps release_b_g4_after_cycle_ns release_b_step_4_5_ps release_b_step_5_6_ps release_b_step_6_7_ps release_b_step_7_8_ps
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end
