@@ -96,7 +96,7 @@ def start_markers(time, data, vddd, count):
     return starts[-count:]
 
 
-def one_code(time, samples, releases, level, start, shift):
+def one_code(time, samples, releases, level, start, shift, nominal):
     """Delay, per-phase delays and guard margins of the code `shift` slots from the run's."""
     window = (start + WINDOW[0], start + WINDOW[1])
     present = {}
@@ -105,16 +105,21 @@ def one_code(time, samples, releases, level, start, shift):
         rises = edges.crossings(time, wave, level, rising=True)
         if np.any((rises >= window[0]) & (rises <= window[1])):
             present[branch] = wave
-    delay = edges.code_delay(time, samples, present, level, window)
+    delay = edges.code_delay(time, samples, present, level, window, nominal)
     phases = {}
     for phase in range(4):
         branch = next(b for b in sorted(present) if b % 4 == phase)
-        phases[phase] = edges.branch_delay(time, samples[branch], present[branch], level, window)
-    return delay, phases, guards(time, samples, present, level, window)
+        phases[phase] = edges.branch_delay(time, samples[branch], present[branch], level, window, nominal)
+    return delay, phases, guards(time, samples, present, level, window, nominal)
 
 
-def guards(time, samples, releases, level, window):
-    """Release start after the sampling edge, and release end before the next track."""
+def guards(time, samples, releases, level, window, nominal):
+    """Release start after its sampling edge, and release end before the next track.
+
+    A release that starts in its own track, or runs into the next one or past
+    it, gives a negative margin. A branch whose release end or next track
+    lies outside the record makes the end margin NaN.
+    """
     first = []
     last = []
     for branch, release in releases.items():
@@ -122,12 +127,12 @@ def guards(time, samples, releases, level, window):
         rise = rise[(rise >= window[0]) & (rise <= window[1])][-1]
         fall = edges.crossings(time, release, level, rising=False)
         fall = fall[fall > rise]
-        sample_falls = edges.crossings(time, samples[branch], level, rising=False)
+        sampling = edges.sampling_edge(time, samples[branch], rise, level, nominal)
         sample_rises = edges.crossings(time, samples[branch], level, rising=True)
-        first.append(rise - sample_falls[sample_falls < rise][-1])
-        if fall.size and np.any(sample_rises > fall[0]):
-            last.append(sample_rises[sample_rises > fall[0]][0] - fall[0])
-    return min(first), (min(last) if last else float("nan"))
+        next_track = sample_rises[sample_rises > sampling]
+        first.append(rise - sampling)
+        last.append(next_track[0] - fall[0] if fall.size and next_track.size else float("nan"))
+    return min(first), float(np.min(last))
 
 
 def code_timing(time, data, vddd, runs):
@@ -140,7 +145,8 @@ def code_timing(time, data, vddd, runs):
     for (run_code, trim), start in zip(runs, starts):
         for code, shift in coarse_targets(run_code).items():
             try:
-                results[code, trim] = one_code(time, samples, releases, level, start, shift)
+                results[code, trim] = one_code(time, samples, releases, level, start, shift,
+                                               edges.nominal_delay(code))
             except (edges.EdgeError, StopIteration, IndexError) as error:
                 print(f"code {code} (K = {code >> 5}, F = {code & 31}) at trim {trim} not measured: "
                       f"{error or 'a phase has no release edge'}")
@@ -233,7 +239,11 @@ def report_guards(results, trim):
     if (32 * K_SMALLEST, trim) in results:
         print(f"guard_start_ps = {results[32 * K_SMALLEST, trim][2][0] * 1e12:.1f}")
     if (32 * K_LARGEST + 31, trim) in results:
-        print(f"guard_end_ps = {results[32 * K_LARGEST + 31, trim][2][1] * 1e12:.1f}")
+        margin = results[32 * K_LARGEST + 31, trim][2][1]
+        if np.isnan(margin):
+            print("guard_end_ps not printed: a release end or the track after it is past the record")
+        else:
+            print(f"guard_end_ps = {margin * 1e12:.1f}")
 
 
 def report_boundary(name, steps, results, trim, pairs):

@@ -176,14 +176,36 @@ Top coarse code
    read far from the expected value and moved between two windows, because
    the release ends after the branch has started to track again. The
    first-cut line's t0 adds to the release latency. The controller accepts
-   K = 27 without ERR. The timing bench's end guard margin cannot show this,
-   because it counts to the first track after the release ends. The highest
-   code that works at each corner has not been measured.
+   K = 27 without ERR. The timing bench's end guard margin for K = 27 at
+   F = 31 reads -1,169.6 ps at tt (schematic, the trim 0 that the search
+   ends on, no mismatch). The highest code that works at each corner has not
+   been measured.
+
+End guard margin
+   The timing bench's end guard margin counted from a release's end to the
+   first track after that end, so it stayed positive when a release ran into
+   the branch's next track or past it. The start margin took the last
+   sampling edge before the release, so a release that began inside its own
+   track read as nearly a whole period late. At K = 27 and F = 31 the line
+   latency brings some releases past the next track. Both margins and the
+   code delays now take the sampling edge that lies at least the code's
+   nominal delay, less one slot, before the release, and the end margin
+   counts to the track that follows that edge. On the waveforms of one
+   timing run at tt (schematic, no mismatch) the end margin went from
+   +31.9 ps to -1,169.6 ps, and the delays of K = 4 to 8 did not move.
 
 Gain code of the power and noise figures
    The whole bench and the noise deck drive both gain pins high (GAIN = 3),
    and the power and noise figures did not say so. At GAIN = 0 the noise
    estimate is higher and the power lower. Both figures now name the code.
+
+CPU time of the deck benches
+   The noise, detector and reset decks printed no CPU time, because
+   ngspice's own ``rusage`` reports elapsed time. In twelve runs at once of
+   a small RC deck on eight cores, one run read 14.4 s there against 8.7 s
+   of user and 1.5 s of system time from the kernel. Each deck now ends by calling a short script through
+   ngspice's ``shell`` command, which prints the user and system time of the
+   ngspice process that called it, as the kernel counts them.
 
 Block notes
 -----------

@@ -85,10 +85,10 @@ Runs marked *with its part* arrive together with the part they test.
      - The controller accepts K = 0 to 27 and refuses other codes with ERR.
        K = 27 gives no delayed copy at tt, because its release runs into
        the branch's next track.
-     - Not covered. No bench runs K = 27, because its delay would pass the
-       8 ns marker period. The ``timing`` bench prints both guard margins
-       (K = 0, and K = 27 at F = 31), but its end margin counts to the first
-       track after the release ends, so it cannot show this overlap.
+     - ``timing`` bench prints both guard margins (K = 0, and K = 27 at
+       F = 31). Its end margin reads -1,169.6 ps at tt and gates nothing. No
+       whole bench runs K = 27, because its delay would pass the 8 ns marker
+       period.
    * - 9
      - Noise added after the hold reaches the input through a gain near 0.54
        and misses the hold sinc, about 8.5 nV/rtHz at ss_hot.

@@ -2,7 +2,8 @@
 
 import numpy as np
 
-FINE_STEP = 250e-12 / 32
+SLOT = 250e-12
+FINE_STEP = SLOT / 32
 
 
 class EdgeError(ValueError):
@@ -22,12 +23,33 @@ def crossings(time, values, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def branch_delay(time, sample_gate, release_gate, level, window):
+def nominal_delay(code):
+    """(K - 0.5) slots plus F fine steps, the delay of code 32 K + F without the line latency."""
+    return ((code >> 5) - 0.5) * SLOT + (code & 31) * FINE_STEP
+
+
+def sampling_edge(time, sample_gate, release, level, nominal):
+    """The sampling edge that a release edge at `release` belongs to.
+
+    It is the last falling edge of the sample gate that lies at least the
+    code's nominal delay less one slot before the release edge. A line
+    latency from minus one slot to one period less one slot is read without
+    ambiguity, so a release that runs past the next track reads long rather
+    than short.
+    """
+    samples = crossings(time, sample_gate, level, rising=False)
+    samples = samples[samples <= release - nominal + SLOT]
+    if samples.size == 0:
+        raise EdgeError("no sampling edge before the release edge")
+    return samples[-1]
+
+
+def branch_delay(time, sample_gate, release_gate, level, window, nominal):
     """Release edge minus sampling edge of one branch.
 
     The release edge is the last rising edge of the release enable in the
-    window, and the sampling edge is the last falling edge of the sample gate
-    before it.
+    window, and the sampling edge is the one it belongs to for a code of
+    nominal delay `nominal`.
     """
     start, stop = window
     releases = crossings(time, release_gate, level, rising=True)
@@ -35,14 +57,10 @@ def branch_delay(time, sample_gate, release_gate, level, window):
     if releases.size == 0:
         raise EdgeError("no release edge in the window")
     release = releases[-1]
-    samples = crossings(time, sample_gate, level, rising=False)
-    samples = samples[samples < release]
-    if samples.size == 0:
-        raise EdgeError("no sampling edge before the release edge")
-    return release - samples[-1]
+    return release - sampling_edge(time, sample_gate, release, level, nominal)
 
 
-def code_delay(time, sample_gates, release_gates, level, window):
+def code_delay(time, sample_gates, release_gates, level, window, nominal):
     """Mean over the four phases of release edge minus sampling edge.
 
     `sample_gates` and `release_gates` map a branch number s = 4b + p to its
@@ -52,7 +70,7 @@ def code_delay(time, sample_gates, release_gates, level, window):
     for branch, release in release_gates.items():
         if branch not in sample_gates:
             raise EdgeError(f"branch {branch} has no sample gate")
-        delay = branch_delay(time, sample_gates[branch], release, level, window)
+        delay = branch_delay(time, sample_gates[branch], release, level, window, nominal)
         per_phase[branch % 4].append(delay)
     for phase, delays in per_phase.items():
         if not delays:

@@ -35,14 +35,14 @@ def test_code_windows_need_a_start():
         whole.windows(time, pulse(time, 20e-9, 5e-9), np.zeros_like(time), VDDD, time[-1])
 
 
-def gates(time, delay, width=220e-12):
+def gates(time, delay, width=220e-12, release_width=250e-12, cycles=3):
     data = {}
     for branch in range(32):
         slot = branch * 250e-12
-        sample = sum(pulse(time, cycle * 8e-9 + slot, width) for cycle in range(3))
+        sample = sum(pulse(time, cycle * 8e-9 + slot, width) for cycle in range(cycles))
         data[f"s{branch}"] = sample
         release_start = 8e-9 + slot + width + delay
-        data[f"r{branch}"] = pulse(time, release_start, 250e-12)
+        data[f"r{branch}"] = pulse(time, release_start, release_width)
     return data
 
 
@@ -72,6 +72,48 @@ def test_coarse_targets_keep_parity_and_the_window_ends():
     assert timing.coarse_targets(32 * 4) == {128: 0, 192: 2, 256: 4, 0: -4}
     assert timing.coarse_targets(32 * 5 + 31) == {191: 0, 255: 2, 32 * 27 + 31: 22}
     assert timing.coarse_targets(32 * 4 + 31) == {159: 0, 223: 2, 287: 4}
+
+
+def test_end_guard_reads_the_next_track_minus_the_release_end():
+    time = np.arange(0, 24e-9, STEP)
+    data = gates(time, 1.5e-9)
+    data["start"] = pulse(time, 8.5e-9, 10e-9)
+    results = timing.code_timing(time, data, VDDD, [(128, 64)])
+    assert results[128, 64][2][1] == pytest.approx(8e-9 - 1.97e-9, abs=0.5e-12)
+    assert results[256, 64][2][1] == pytest.approx(8e-9 - 2.97e-9, abs=0.5e-12)
+
+
+def test_end_guard_goes_negative_when_a_release_runs_into_the_next_track():
+    time = np.arange(0, 32e-9, STEP)
+    data = gates(time, 1.5e-9, release_width=7e-9, cycles=4)
+    data["start"] = pulse(time, 8.5e-9, 10e-9)
+    results = timing.code_timing(time, data, VDDD, [(128, 64)])
+    assert results[128, 64][2][1] == pytest.approx(-0.72e-9, abs=0.5e-12)
+
+
+def test_end_guard_goes_negative_when_a_release_lands_past_the_next_track():
+    time = np.arange(0, 32e-9, STEP)
+    data = gates(time, 8.2e-9, cycles=4)
+    data["start"] = pulse(time, 15e-9, 10e-9)
+    results = timing.code_timing(time, data, VDDD, [(32 * 27 + 31, 64)])
+    assert results[32 * 27 + 31, 64][2][1] == pytest.approx(-0.67e-9, abs=0.5e-12)
+
+
+def test_start_guard_goes_negative_when_a_release_starts_in_the_track():
+    time = np.arange(0, 24e-9, STEP)
+    data = gates(time, -0.05e-9)
+    data["start"] = pulse(time, 7e-9, 10e-9)
+    results = timing.code_timing(time, data, VDDD, [(0, 64)])
+    assert results[0, 64][2][0] == pytest.approx(-0.05e-9, abs=0.5e-12)
+
+
+def test_end_guard_past_the_record_is_not_printed(capsys):
+    time = np.arange(0, 24e-9, STEP)
+    data = gates(time, 1.5e-9, release_width=15e-9)
+    data["start"] = pulse(time, 8.5e-9, 10e-9)
+    results = timing.code_timing(time, data, VDDD, [(32 * 27 + 31, 64)])
+    timing.report_guards(results, 64)
+    assert "guard_end_ps not printed" in capsys.readouterr().out
 
 
 def test_code_timing_needs_a_start_per_code():

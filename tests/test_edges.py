@@ -34,28 +34,44 @@ def test_code_delay_is_the_mean_over_phases(time):
         start = 1e-9 + phase * 250e-12
         sample[phase] = pulse(time, start + 15e-12, 220e-12)
         release[phase] = pulse(time, start + 15e-12 + 220e-12 + 2.0e-9 + offsets[phase], 250e-12)
-    measured = edges.code_delay(time, sample, release, LEVEL, (0, 12e-9))
+    measured = edges.code_delay(time, sample, release, LEVEL, (0, 12e-9), 0.0)
     assert measured == pytest.approx(2.0e-9 + 1.0e-12, abs=0.2e-12)
 
 
 def test_sampling_edge_is_the_falling_one(time):
     sample = pulse(time, 1e-9, 220e-12)
     release = pulse(time, 3e-9, 250e-12)
-    assert edges.branch_delay(time, sample, release, LEVEL, (0, 12e-9)) == pytest.approx(1.78e-9, abs=0.2e-12)
+    assert edges.branch_delay(time, sample, release, LEVEL, (0, 12e-9), 0.0) == pytest.approx(1.78e-9, abs=0.2e-12)
+
+
+def test_a_release_belongs_to_the_sampling_edge_of_its_code(time):
+    sample = pulse(time, 1e-9, 220e-12) + pulse(time, 9e-9, 220e-12)
+    release = pulse(time, 9.5e-9, 250e-12)
+    long_code = 32 * 27 + 31
+    late = edges.branch_delay(time, sample, release, LEVEL, (0, 12e-9), edges.nominal_delay(long_code))
+    assert late == pytest.approx(8.28e-9, abs=0.2e-12)
+    assert edges.branch_delay(time, sample, release, LEVEL, (0, 12e-9), edges.nominal_delay(0)) == pytest.approx(
+        0.28e-9, abs=0.2e-12)
+
+
+def test_nominal_delay_counts_half_a_slot_less_than_k_slots():
+    assert edges.nominal_delay(0) == pytest.approx(-125e-12)
+    assert edges.nominal_delay(32 * 5 + 1) == pytest.approx(1.125e-9 + 250e-12 / 32)
+    assert edges.nominal_delay(32 * 27 + 31) == pytest.approx(6.625e-9 + 31 * 250e-12 / 32)
 
 
 def test_missing_phase_fails(time):
     sample = {0: pulse(time, 1e-9, 220e-12)}
     release = {0: pulse(time, 3e-9, 250e-12)}
     with pytest.raises(edges.EdgeError):
-        edges.code_delay(time, sample, release, LEVEL, (0, 12e-9))
+        edges.code_delay(time, sample, release, LEVEL, (0, 12e-9), 0.0)
 
 
 def test_missing_release_edge_fails(time):
     sample = pulse(time, 1e-9, 220e-12)
     flat = np.zeros_like(time)
     with pytest.raises(edges.EdgeError):
-        edges.branch_delay(time, sample, flat, LEVEL, (0, 12e-9))
+        edges.branch_delay(time, sample, flat, LEVEL, (0, 12e-9), 0.0)
 
 
 def test_boundary_error_in_both_orders():
