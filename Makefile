@@ -59,9 +59,12 @@ rtl-test:
 # and gates nothing.
 detector:
 	@for corner in tt ss_cold; do \
-	    line=$$(signoff sim $(CONFIG) detector --corner $$corner | grep -o 'balance_ps=[-+0-9.e]*') \
+	    out=$$(signoff sim $(CONFIG) detector --corner $$corner) \
 	        || { echo "detector deck failed at $$corner"; exit 1; }; \
-	    echo "detector balance point at $$corner (recorded, gates nothing): $$line"; \
+	    line=$$(grep -o 'balance_ps=[-+0-9.e]*' <<< "$$out") \
+	        || { echo "detector deck printed no balance point at $$corner"; exit 1; }; \
+	    cpu=$$(grep -o 'cpu_s=[0-9.]*' <<< "$$out") || cpu="cpu_s not printed"; \
+	    echo "detector balance point at $$corner (recorded, gates nothing): $$line, $$cpu"; \
 	done
 
 # MAIN JOBS

@@ -187,12 +187,17 @@ End guard margin
    the branch's next track or past it. The start margin took the last
    sampling edge before the release, so a release that began inside its own
    track read as nearly a whole period late. At K = 27 and F = 31 the line
-   latency brings some releases past the next track. Both margins and the
-   code delays now take the sampling edge that lies at least the code's
-   nominal delay, less one slot, before the release, and the end margin
-   counts to the track that follows that edge. On the waveforms of one
-   timing run at tt (schematic, no mismatch) the end margin went from
-   +31.9 ps to -1,169.6 ps, and the delays of K = 4 to 8 did not move.
+   latency brings some releases past the next track. A release edge is
+   ambiguous by whole 8 ns periods, so the margins and the code delays now
+   take the sampling edge at which the release's latency beyond the code's
+   nominal delay lies between -2 and 6 ns, and the end margin counts to the
+   track that follows that edge. A first version allowed only one slot of
+   early latency. In the CI run that followed it, the F = 31 codes at
+   ff_cold moved by several ns, because at trim 0 their release gates fire
+   several times in one window, so those delays mean nothing under any
+   choice of edge. On the waveforms of one timing run at tt (schematic, no
+   mismatch) the end margin went from +31.9 ps to -1,169.6 ps, and the
+   delays of K = 4 to 8 did not move.
 
 Gain code of the power and noise figures
    The whole bench and the noise deck drive both gain pins high (GAIN = 3),

@@ -86,7 +86,8 @@ Runs marked *with its part* arrive together with the part they test.
        K = 27 gives no delayed copy at tt, because its release runs into
        the branch's next track.
      - ``timing`` bench prints both guard margins (K = 0, and K = 27 at
-       F = 31). Its end margin reads -1,169.6 ps at tt and gates nothing. No
+       F = 31). Its end margin reads -1,169.6 ps at tt without mismatch and
+       gates nothing. No
        whole bench runs K = 27, because its delay would pass the 8 ns marker
        period.
    * - 9

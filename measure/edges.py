@@ -4,6 +4,7 @@ import numpy as np
 
 SLOT = 250e-12
 FINE_STEP = SLOT / 32
+LATENCY_EARLIEST = -2e-9       # line latency read without ambiguity: -2 to 6 ns
 
 
 class EdgeError(ValueError):
@@ -31,14 +32,14 @@ def nominal_delay(code):
 def sampling_edge(time, sample_gate, release, level, nominal):
     """The sampling edge that a release edge at `release` belongs to.
 
-    It is the last falling edge of the sample gate that lies at least the
-    code's nominal delay less one slot before the release edge. A line
-    latency from minus one slot to one period less one slot is read without
-    ambiguity, so a release that runs past the next track reads long rather
-    than short.
+    A release edge is ambiguous by whole 8 ns periods. It is taken to belong
+    to the last falling edge of the sample gate at which its latency beyond
+    the code's nominal delay is at least LATENCY_EARLIEST, so a latency from
+    -2 to 6 ns is read as it is, and a release that runs into the next track
+    or past it reads long rather than short.
     """
     samples = crossings(time, sample_gate, level, rising=False)
-    samples = samples[samples <= release - nominal + SLOT]
+    samples = samples[samples <= release - nominal - LATENCY_EARLIEST]
     if samples.size == 0:
         raise EdgeError("no sampling edge before the release edge")
     return samples[-1]

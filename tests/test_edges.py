@@ -54,6 +54,13 @@ def test_a_release_belongs_to_the_sampling_edge_of_its_code(time):
         0.28e-9, abs=0.2e-12)
 
 
+def test_a_release_early_against_its_code_keeps_its_own_sampling_edge(time):
+    sample = pulse(time, 1e-9, 220e-12) + pulse(time, 9e-9, 220e-12)
+    release = pulse(time, 7.5e-9, 250e-12)
+    early = edges.branch_delay(time, sample, release, LEVEL, (0, 12e-9), edges.nominal_delay(32 * 27 + 31))
+    assert early == pytest.approx(6.28e-9, abs=0.2e-12)
+
+
 def test_nominal_delay_counts_half_a_slot_less_than_k_slots():
     assert edges.nominal_delay(0) == pytest.approx(-125e-12)
     assert edges.nominal_delay(32 * 5 + 1) == pytest.approx(1.125e-9 + 250e-12 / 32)
