@@ -87,9 +87,8 @@ Runs marked *with its part* arrive together with the part they test.
        the branch's next track.
      - ``timing`` bench prints both guard margins (K = 0, and K = 27 at
        F = 31). Its end margin reads -1,169.6 ps at tt without mismatch and
-       gates nothing. No
-       whole bench runs K = 27, because its delay would pass the 8 ns marker
-       period.
+       gates nothing. No whole bench runs K = 27, because its delay would
+       pass the 8 ns marker period.
    * - 9
      - Noise added after the hold reaches the input through a gain near 0.54
        and misses the hold sinc, about 8.5 nV/rtHz at ss_hot.
