@@ -212,6 +212,18 @@ CPU time of the deck benches
    ngspice's ``shell`` command, which prints the user and system time of the
    ngspice process that called it, as the kernel counts them.
 
+CI over its 60-minute bound
+   Two clean-clone CI runs on one day took 4,721 and 5,602 s, where the same
+   netlists had taken 3,329 s before. The whole and timing benches used 487
+   CPU-minutes in the second run against 281 before, and a small RC deck on
+   an idle machine ran 50 % slower in the afternoon than in the morning. The
+   ff_cold timing samples, each a chain of the search and the sweep, started
+   44 and 46 minutes in, because signoff runs eight bench points at once and
+   takes the whole points and the earlier corners first. Not fixed yet. The
+   cuts in view are a search that stops once CAL_DONE has risen, the
+   reset-trim restarts as a run of their own beside the search, and a search
+   on the calibration path alone.
+
 Block notes
 -----------
 

@@ -24,10 +24,13 @@ IREF ─► bias_mirrors ─► every bias current          controller ─► co
 This is the first whole circuit, every block as first-cut transistors with the
 controller joined by d_cosim. Every figure below comes from the schematic (no
 layout is drawn yet). Unless a row says otherwise, it comes from one
-clean-clone CI run (`bash .ci/run` with an empty HOME, 3,329 s or 55 minutes
-of wall time on 8 cores, on the commit that rewrote these results for the ss
-corners, the boundary error and the odd codes). Rows that miss, and every part
-not built yet, are listed with their reasons in `signoff/pending`.
+clean-clone CI run (`bash .ci/run` with an empty HOME, 5,602 s or 93 minutes
+of wall time on 8 cores, on the commit that made the deck benches print their
+CPU time and corrected the timing bench's guard margins). Two earlier CI runs
+of the same netlists, on the commit that rewrote these results for the ss
+corners, the boundary error and the odd codes and on the commit that first
+corrected the guard margins, gave the same figures. Rows that miss, and every
+part not built yet, are listed with their reasons in `signoff/pending`.
 
 | Row (specification limit) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -50,7 +53,13 @@ first hitless step. The reset bench shows the phase generator 105 and 495 ps
 off at these two corners. The search ends on a rail (trim 0, CAL_FAIL) at
 every corner in both mismatch samples. The release lines alone lose their
 pulses from F = 7 or 8 on at the reset trim and at every F at trim 0, so the
-timing bench prints no fine step and no boundary error. The detector's balance
+timing bench prints no fine step and no boundary error. Its end guard margin
+(K = 27 at F = 31, the trim found) reads -1,665.5 and -1,925.6 ps at tt, so
+the release runs into the branch's next track. It reads -2,652.1 ps in the
+second ss_hot sample, while the first measured no K = 27 code because one
+phase had no release in its window. At ff_cold it reads -5,002.9 and
+-5,149.3 ps, but there the release gates fire several times in one window at
+trim 0. At ss_cold the sweep shows no start marker. The detector's balance
 point, printed by `make detector` in the same run, is -0.003 ps at tt and
 0.50 ps at ss_cold (recorded, it gates nothing).
 
@@ -95,17 +104,23 @@ order they were asked for.
 
 | Bench, CPU seconds in the CI run | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| whole (two runs) | 1,201 | 886 (stopped) | 969 (stopped) | 1,638 |
-| timing (each sample) | 1,476 and 1,501 | 1,222 and 1,230 | 1,285 and 1,339 | 2,064 and 2,073 |
+| whole (two runs) | 1,931 | 1,653 (stopped) | 1,629 (stopped) | 2,900 |
+| timing (each sample) | 2,757 and 2,720 | 2,264 and 2,197 | 2,341 and 2,338 | 3,261 and 3,250 |
+| reset deck | 183 | 214 | 217 | 197 |
+| noise deck | 2.0 | 2.8 | | |
+| detector deck (`make detector`) | 51 | | 55 | |
 
-The whole bench needs about 20 CPU-minutes a corner at tt and 27 at ff_cold,
-and the timing bench about 25 and 35 a sample. The whole and timing benches
-together took about 281 CPU-minutes, and the `signoff run` part of CI 3,238 s
-of wall time, inside the 60-minute bound for CI and over its 30-minute aim.
-The same netlists took about 420 CPU-minutes in the CI run before this one,
-and why they took fewer now was not examined. A timing sample is a chain of
-two runs (the search, then the sweep at the trim found), and signoff runs at
-most eight bench points at once, so the last samples start late.
+The whole and timing benches together took about 487 CPU-minutes in this run,
+and the `signoff run` part of CI 5,455 s of wall time, over the 60-minute
+bound for CI. The same netlists took about 281 CPU-minutes and 3,238 s in the
+CI run on the commit that rewrote the results for the ss corners, and the whole
+of CI 4,721 s on the commit that first corrected the guard margins. The speed of this machine changed within the day: a small RC
+deck used 5.2 s of user time per 100 ns of transient in the morning and 7.8 s
+in the afternoon, each time on an otherwise idle machine. A timing sample is a
+chain of two runs (the search, then the sweep at the trim found), and signoff
+runs at most eight bench points at once, so the timing points of the last
+corners start late. In this run the ff_cold timing samples started their
+searches 44 and 46 minutes after CI began.
 
 ## Tools
 
