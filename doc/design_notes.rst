@@ -193,8 +193,8 @@ End guard margin
    nominal delay lies between -2 and 6 ns, and the end margin counts to the
    track that follows that edge. A first version allowed only one slot of
    early latency. In the CI run that followed it, the F = 31 codes at
-   ff_cold moved by several ns, because at trim 0 their release gates fire
-   several times in one window, so those delays mean nothing under any
+   ff_cold moved by several ns, because at trim 0 some of their release
+   gates fire twice in one window, so those delays mean nothing under any
    choice of edge. On the waveforms of one timing run at tt (schematic, no
    mismatch) the end margin went from +31.9 ps to -1,169.6 ps, and the
    delays of K = 4 to 8 did not move.

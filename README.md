@@ -58,8 +58,8 @@ timing bench prints no fine step and no boundary error. Its end guard margin
 the release runs into the branch's next track. It reads -2,652.1 ps in the
 second ss_hot sample, while the first measured no K = 27 code because one
 phase had no release in its window. At ff_cold it reads -5,002.9 and
--5,149.3 ps, but there the release gates fire several times in one window at
-trim 0. At ss_cold the sweep shows no start marker. The detector's balance
+-5,149.3 ps, but there up to seven release gates fire twice in one window
+at trim 0. At ss_cold the sweep shows no start marker. The detector's balance
 point, printed by `make detector` in the same run, is -0.003 ps at tt and
 0.50 ps at ss_cold (recorded, it gates nothing).
 
