@@ -68,3 +68,68 @@ and sequences, with gaps of 24 to 30 ps and the rings aligned after both late
 releases. At ss_cold the receiver works (skew -1.3 ps, duty 46.6 %) but the
 phase generator does not divide at 2 GHz: its pulses reach only about 1.3 V,
 pulses go missing and the sequence breaks. This is unmet and open.
+
+Rising-edge front end
+---------------------
+
+The generator now starts with a NAND latch set by a short pulse from each
+rising edge of CLK and reset by one from each rising edge of CLKB. A pulse
+ends when its line falls or three gate delays after the edge, whichever is
+first, so the latch sees edges only and works from the 50 % receiver pair and
+from release lines with any high time we tried (70 ps and 350 ps). The CLK
+phase is taken from ckb and the CLKB phase from ck, so each phase ends one
+gate delay before the next one starts. The failures we met on the way:
+
+- **Window longer than a slot.** The first edge windows used five inverters,
+  two with long channels. At ss_cold the window lasted 310 ps, so with 350 ps
+  high times the CLK window was still open when CLKB rose and the latch stayed
+  set. Three minimum gates now give a window well inside the slot.
+- **Window reopening too slowly.** With 350 ps high times a line is low for
+  only 150 ps. The window gate was a NOR, whose series PMOS at ss_cold reopened
+  the window just 20 ps before the next edge and to 1.1 V. A NAND and an
+  inverter now reopen it in time.
+- **Timing that depended on the high time.** While the lines drove transistors
+  stacked on the latch nodes, the inner stack node hung on a rising latch node
+  in one of the two high-time cases, and the gap moved from 20 to 53 ps between
+  them at tt. The lines now drive only the two pulse NANDs. The latch delay is
+  the same within 3 ps for both high times.
+- **Ratioed latch too slow at ss_cold.** Cross-coupled inverters overwritten
+  by NMOS stacks or PMOS switches needed weak cell devices, which could not
+  finish the flip within a 70 ps pulse at ss_cold. The NAND latch with a
+  low-threshold stack flips in time.
+- **Master too slow at ss_cold.** With 0.6 um gates the master had not
+  finished when it closed, and its feedback restored the old state. The divider
+  now has 1 um gates and 1 um / 2 um inverters, and the divider input of each
+  pulse gate has a minimum PMOS, because it only holds the output high.
+- **First CLKB pulse cut short at ss_hot.** The first-edge latch opened on
+  clkg and raised run_b 170 ps later, after the CLKB phase had begun, which
+  gave a 0.7 V P1 and a stray P2. It now opens on the latch outputs and drives
+  run_b through a 1 um / 2 um inverter.
+- **Release in the middle of a CLK pulse.** The synchronizer on the raw clocks
+  is gone. RST closes the CLK window and clears the latch to the CLKB state,
+  and a window reopens only while its line is low, so the first CLK pulse after
+  a release is always a whole one. With both lines stopped, the first CLK edge
+  after the release gives the first pulse, as before.
+
+Schematic figures of the phase generator deck and the reset bench:
+
+=========================  ======  =======  =======  =======
+Figure                     tt      ss_hot   ss_cold  ff_cold
+=========================  ======  =======  =======  =======
+Slot error, deck (ps)      1.1     2.9      2.8      0.4
+Gap, deck (ps)             20-22   49-59    43-54    10-12
+ring_step_error_ps         2.12    3.13     83.77    0.40
+=========================  ======  =======  =======  =======
+
+The supply current of the generator in the reset bench at tt is 1.39 mA,
+against 1.23 mA before. The gap is 15 to 30 ps only at tt. It grows to about
+50 ps at ss because it comes from gate delays, and CK to P0 at tt went from
+251 to 328 ps.
+
+At ss_cold the reset bench still misses. The generator's phases there are
+250 ps apart within 2 ps with 38 to 41 ps gaps, but the slot steps alternate
+between about 167 and 294 ps, which is G4 starting late. The branch sequencer
+driven by ideal phases (30 ps edges, 250 ps apart) shows the same pattern at
+ss_hot (95 to 102 ps), though it passes there with this generator. So the
+ring A shift of the sequencer still settles after the P0 pulse it gates at
+ss, and the remaining error lies there.
