@@ -195,12 +195,35 @@ def _alive(pid):
     return True
 
 
-def run_decks(decks, gigabytes, progress=False):
+LOG_ERRORS = (r"^Error", r"simulation interrupted", r"Timestep too small",
+              r"could not find a valid modelname")
+
+# A `stop when` condition ends the analysis with the same words as an interrupt.
+HALT = re.compile(r"condition met: stop\s+when[^\n]*\n\s*doAnalyses: [^\n]*\n\s*"
+                  r"tran simulation interrupted")
+
+
+def log_error(log, halts=False):
+    """The first error pattern found in an ngspice log, or None.
+
+    With `halts`, one analysis ended by a `stop when` condition is not an
+    error.
+    """
+    if halts:
+        log = HALT.sub("", log, count=1)
+    for pattern in LOG_ERRORS:
+        if re.search(pattern, log, re.M | re.I):
+            return pattern
+    return None
+
+
+def run_decks(decks, gigabytes, progress=False, halts=False):
     """Run each (path, text) deck with ngspice in its own folder.
 
     Each run takes a slot of `gigabytes` from the machine's budget, so all of
     them may start at once when the machine is free. Returns the logs in
     order. A run that exits non-zero, or whose log shows an error, raises.
+    `halts` allows one analysis ended by a `stop when` condition.
     """
     for path, text in decks:
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -216,10 +239,8 @@ def run_decks(decks, gigabytes, progress=False):
         (path.parent / (path.stem + ".log")).write_text(log)
         if result.returncode != 0:
             raise BenchError(f"ngspice failed on {path}: exit {result.returncode}\n{log[-2000:]}")
-        for pattern in (r"^Error", r"simulation interrupted", r"Timestep too small",
-                        r"could not find a valid modelname"):
-            if re.search(pattern, log, re.M | re.I):
-                raise BenchError(f"ngspice reported an error on {path}:\n{log[-2000:]}")
+        if log_error(log, halts):
+            raise BenchError(f"ngspice reported an error on {path}:\n{log[-2000:]}")
         if progress:
             print(f"finished {path.parent.name}", flush=True)
         return log

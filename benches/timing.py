@@ -1,12 +1,15 @@
 """Trim search and release timing on the clock and calibration path.
 
 The search runs on the clock path with every line, the DAC, the detector and
-the controller, loaded by the array's gates. BANLAG_TRIM_OUT names a file that
-receives the trim found. After the search, the fine steps are measured on the
-trimmed lines alone and the coarse boundaries in one clock-path run that
-restarts the release side at four codes with the trim found, then at two codes
-with the reset trim. A code's delay is the mean over the four phases of release
-edge minus sampling edge, taken from the gates a few ns after a restart.
+the controller, loaded by the array's gates, and stops a few ns after CAL_DONE
+rises. BANLAG_TRIM_OUT names a file that receives the trim found. Beside the
+search, the fine steps are measured on the lines alone at the reset trim, and
+one clock-path run restarts the release side at two codes with the reset trim.
+After the search, the fine steps are measured on the trimmed lines alone and
+the coarse boundaries in one clock-path run that restarts the release side at
+four codes with the trim found. A code's delay is the mean over the four phases
+of release edge minus sampling edge, taken from the gates a few ns after a
+restart.
 """
 
 import os
@@ -87,6 +90,13 @@ wrdata gates.txt {saved}
 .end
 """
     return folder / "deck.sp", text
+
+
+def sweep_run(corner, folder, plan):
+    path, text = sweep_deck(corner, folder, plan)
+    common.run_decks([(path, text)], common.CLOCK_RUN_GB)
+    time, data = waves.read_wrdata(path.parent / "gates.txt", GATES + ["start"])
+    return code_timing(time, data, corner.vddd, plan)
 
 
 def start_markers(time, data, vddd, count):
@@ -273,29 +283,33 @@ def main():
     trim_out = os.environ.get("BANLAG_TRIM_OUT")
     corner = common.Corner()
 
-    # The lines at the reset trim need no search, so they run beside it.
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # The runs at the reset trim need no search, so they run beside it.
+    with ThreadPoolExecutor(max_workers=3) as pool:
         searching = pool.submit(search.run_search, corner, corner.folder / "search")
         uncalibrated_steps = pool.submit(lines_run, corner, RESET_TRIM)
-        trim, failed = searching.result()
+        uncalibrated = pool.submit(sweep_run, corner, corner.folder / "sweep_reset",
+                                   [(code, RESET_TRIM) for code in UNCALIBRATED_RUNS])
+        trim, failed, done = searching.result()
         uncalibrated_steps = uncalibrated_steps.result()
+        uncalibrated = uncalibrated.result()
+    print(f"search: CAL_DONE rose at {done * 1e9:.2f} ns")
     print(f"trim_code = {trim}")
     print(f"cal_fail = {failed}")
     if trim_out:
         Path(trim_out).parent.mkdir(parents=True, exist_ok=True)
         Path(trim_out).write_text(f"{trim}\n")
 
-    plan = [(code, trim) for code in CALIBRATED_RUNS] + [(code, RESET_TRIM) for code in UNCALIBRATED_RUNS]
-    path, text = sweep_deck(corner, corner.folder / "sweep", plan)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        sweeping = pool.submit(common.run_decks, [(path, text)], common.CLOCK_RUN_GB)
+        sweeping = pool.submit(sweep_run, corner, corner.folder / "sweep",
+                               [(code, trim) for code in CALIBRATED_RUNS])
         if trim == RESET_TRIM:
             calibrated_steps = uncalibrated_steps
         else:
             calibrated_steps = pool.submit(lines_run, corner, trim).result()
-        sweeping.result()
-    time, data = waves.read_wrdata(path.parent / "gates.txt", GATES + ["start"])
-    results = code_timing(time, data, corner.vddd, plan)
+        results = sweeping.result()
+
+    # At a trim found equal to the reset trim, the reset-trim run has the last word
+    results.update(uncalibrated)
 
     print(f"{'code':>6} {'K':>3} {'F':>3} {'trim':>5} {'delay_ps':>10}")
     for code, code_trim in sorted(results):
