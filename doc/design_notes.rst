@@ -224,6 +224,25 @@ CI over its 60-minute bound
    reset-trim restarts as a run of their own beside the search, and a search
    on the calibration path alone.
 
+Shorter timing chain
+   The search run now stops 3 ns after CAL_DONE rises, on ngspice's ``stop
+   when`` over a copy of CAL_DONE delayed by 3 ns in the deck, and the bench
+   fails if CAL_DONE has not risen by 140 ns. ngspice ends such a run with the
+   words of an interrupt, which the benches accept only right after the met
+   condition. The first version saved only the measured nodes, so the
+   condition could not see its own node, the search ran its whole 143 ns and
+   the log held an error at every time point. The delayed copy is now saved
+   as well. The two restarts at the reset trim run as a clock-path run of
+   their own (42 ns) beside the search, so the sweep after the search
+   restarts at four codes (74 ns). Most of a sample's CPU time is the search,
+   because the controller's XSPICE devices cut trtol to 1 there, while the
+   sweep has none. In the last clean-clone CI run a timing sample at tt
+   used 2,757 and 2,720 CPU-s. With both cuts, ``signoff sim`` of the timing
+   bench at tt with two samples (schematic) used 1,576 and 1,578 CPU-s and
+   took 17.9 minutes of wall time for both samples side by side. CAL_DONE
+   rose at 87.50 and 87.51 ns, the trim (0, CAL_FAIL) and both end guard
+   margins (-1,665.5 and -1,925.6 ps) read as in CI.
+
 Block notes
 -----------
 
