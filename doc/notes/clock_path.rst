@@ -133,3 +133,38 @@ driven by ideal phases (30 ps edges, 250 ps apart) shows the same pattern at
 ss_hot (95 to 102 ps), though it passes there with this generator. So the
 ring A shift of the sequencer still settles after the P0 pulse it gates at
 ss, and the remaining error lies there.
+
+Branch sequencer at ss_cold
+---------------------------
+
+At ss_cold a ring shift takes longer than a slot. On the reset bench deck
+(schematic, ss_cold) ring A settles 295 ps after P3 for the rising bit and
+377 ps for the falling bit, and ring B 260 and 360 ps after P1. The clock gate
+and its inverter take 160 ps of this. The falling bit also waits for ena_n,
+the third stage after P3. G4 therefore starts with ring A instead of P0, and
+G0 and G2 give a second pulse of about 1.5 V in the next slot group. We tried
+the following, and kept none of it:
+
+- **Low-threshold ring.** Low-threshold NMOS in the two ring clock gates and
+  in the input gates and inverters of both rings, with 1 um input gates and
+  1.5 um / 3 um output inverters, gave 41.4 ps at ss_cold but 48.6 ps at
+  ss_hot, against 3.1 ps before. With the old latch sizes it gave 51.7 and
+  57.6 ps. A low-threshold output inverter switches later on a falling input,
+  which delays the rising bit that G4 waits for.
+- **ena_n from the clock gate.** Taking ena_n one stage earlier closes the
+  input PMOS before the feedback from qb has flipped, so the falling bit is
+  restored and ring A fills with ones.
+- **Always-on keeper.** A 0.42 um / 1 um NMOS keeper in place of the clocked
+  feedback holds the latch node against the minimum decoder PMOS through the
+  load gate at ss_cold, so the operating point keeps a wrong preset.
+- **Retimed slot enables.** The P0 branches took the state ring A loads at the
+  next P3, latched during P2, and the P2 branches took ring A latched during
+  P0. At ss_cold the worst slot step error was 0.8 ps in the steady state and
+  7.6 ps after a release early in the cycle, and the sequencer power at tt rose
+  by 10 %. The release latch sets run 270 ps after P2 at ss_cold, after the
+  P2 enable latch has closed, so a release late in P2 enabled G4 one cycle
+  before ring A moved (a 1242 ps step). The next state has to come from the
+  release decision itself, or the release has to be taken earlier, before
+  these enables can be used.
+
+The reset bench at ss_cold is still at 83.77 ps and is open.
