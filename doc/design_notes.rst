@@ -167,7 +167,22 @@ Image of the odd codes
    whole bench runs at one carrier phase and read this as odd K sitting below
    even K. So the function and gain figures hold at that phase only, the gain
    row misses for this reason, and the spur row is missed on the transistors
-   before any mismatch. No fix is chosen yet.
+   before any mismatch.
+
+Skew between release lines A and B
+   The image of the odd codes came from the lines themselves. The input
+   selector's last NAND took line A's clock on the upper device of its stack
+   and line B's on the lower one, so with ideal complementary clocks line B's
+   rising edge sat 14.3 ps off its 250 ps place at tt (12 ps at ff_cold) in a
+   deck of the two lines alone at the reset trim and F = 0. That deck was run
+   outside the project's benches. The NAND is now symmetric (each input drives
+   the upper device of one half stack and the lower device of the other), and
+   the same deck gives 0.5 ps at tt and 0.4 ps at ff_cold. The new phase
+   generator, which takes the rising edges of both lines, had made the skew
+   show as a 20 ps gap between the delays of odd and even codes in one whole
+   run at tt (function 10.4 ps). With the symmetric NAND the same whole run
+   gives 1.45 ps and a gain variation of 0.16 dB. The image itself was not
+   measured again, because the spur bench is not built.
 
 Top coarse code
    No bench ran K = 27, because its delay would pass the envelope marker's

@@ -21,6 +21,17 @@ xmna Y A s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26
 xmnb s B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends fine_delay_line_nand
 
+* Each input drives the upper device of one stack and the lower device of the other, so CK
+* through line A and CKB through line B see the same delay.
+.subckt fine_delay_line_nand_sym VDDD VSS A B Y
+xmpa Y A VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpb Y B VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmna1 Y A s1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; half of the plain NAND's stack each
+xmnb1 s1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnb2 Y B s2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmna2 s2 A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends fine_delay_line_nand_sym
+
 .subckt fine_delay_line_inv VDDD VSS A Y
 xmp Y A VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -33,7 +44,7 @@ xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 xisel VDDD VSS SEL selb fine_delay_line_inv
 xna VDDD VSS CK selb ma fine_delay_line_nand
 xnb VDDD VSS CKB SEL mb fine_delay_line_nand
-xnc VDDD VSS ma mb c fine_delay_line_nand
+xnc VDDD VSS ma mb c fine_delay_line_nand_sym
 xic VDDD VSS c cn fine_delay_line_inv
 cwc c VSS 1f  ; estimated wire
 

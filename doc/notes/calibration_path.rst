@@ -100,8 +100,38 @@ Bias ripple
    line cut this to about 20 mV. The DAC must settle this load within 6 ns, which still has to be
    checked.
 
+Self-resetting stage, first attempt
+   We built the stage that the plan's second revision describes and ran it outside the project's
+   benches (a copy of the cal_line deck with four lines at F = 0, 16, 31 and all 64 units, 9 ns,
+   edges taken after 5.5 ns). That deck and the stage are not in the project yet. Each stage
+   precharges its node, starves only its fall, and restores it through a high-trip inverter. A
+   small latch set by the input holds the fall path open however short the input pulse is, and a
+   reset pulse from two gates after the rising output until the output falls again cuts the fall
+   path and precharges the node. A PMOS switch onto an NMOS gate of about 1.2 fF is the unit, and
+   the starve device carries 3.5 times the DAC current.
+
+   - At tt every line kept the 500 ps period at trims 16, 64 and 127. F = 16 and F = 31 gave
+     11.2 and 12.0 ps a unit at trim 16, 7.72 and 7.97 at trim 64, and 5.79 and 5.83 at trim 127.
+     The replica's 64 units gave 523 ps at trim 64, 8.2 ps a unit, because a unit on a node that
+     already holds eight costs more than one on a node with two. The search would then set the
+     release unit about 4 % short, which alone is about 10 ps at a coarse boundary. At trim 0 the
+     replica lost pulses.
+   - At ff_cold every line passed at the same trims (6.58 and 6.67 ps a unit at trim 64).
+   - At ss_hot and ss_cold no line kept the period, even at F = 0. The reset loop alone (restore,
+     two gates, precharge and the output's fall) took about 570 ps at ss_cold, because the
+     restore PMOS only turns on once the slow node is well below VDD minus its threshold at
+     1.62 V and -40 C. One run with low-threshold devices in the loop, on the replica at trim 64,
+     did not close the gap.
+   - One line at F = 0 with the deck's clock buffers and the DAC drew 3.10 mA at tt, against
+     0.98 mA for the first cut in the same deck. Three lines would add about 11 mW to a power row
+     that is already missed, mostly from the crowbar current of the restore inverter on the slow
+     node and the wide devices of the reset loop.
+
+   So the stage was not put into the top. The next attempt needs a reset loop of about half the
+   delay at ss_cold with far less switched capacitance, for example more stages with four units
+   at most on a node, which also removes the replica's convexity against the release lines.
+
 Open
-   The line still has no configuration that passes. The next candidates are stages that starve
-   only the calibrated edge and reset their node by a fixed self-timed pulse, which gives every
-   node a whole 500 ps period and removes the rise-fall balance, or a copy of the line at F = 0 in
-   the sample clock path, which takes t0 out of the release latency.
+   The line still has no configuration that passes. The self-resetting stage above works at tt
+   and ff_cold but not at ss, and it costs too much power. A copy of the line at F = 0 in the
+   sample clock path, which takes t0 out of the release latency, is still to be added.
