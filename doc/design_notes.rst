@@ -184,6 +184,19 @@ Skew between release lines A and B
    gives 1.45 ps and a gain variation of 0.16 dB. The image itself was not
    measured again, because the spur bench is not built.
 
+Line copies on the sample side
+   The plan puts copies of the release lines at F = 0 in front of the sample
+   phase generator, so the line latency (about 1.1 ns at tt) leaves every
+   code's delay. One whole run at tt with two such copies gave a shortest
+   delay of 1.241 ns instead of 1.333 ns, but K = 19 and 23 moved about
+   400 ps later than K = 0 and 4 (function 251 ps), and power rose from 22.63
+   to 25.01 mW, all of it on VDDD. The release side takes its start from the
+   sample sequencer, and a sample side later by more than four slots does not
+   hand the start over in the slot the codes assume. The copies were taken
+   out again. They need that hand-over reworked, and the search would also
+   stop the controller's clock, which comes from the sample sequencer, at any
+   trim where the first-cut line loses its pulses.
+
 Top coarse code
    No bench ran K = 27, because its delay would pass the envelope marker's
    8 ns period, and the design review called K = 0 to 27 the valid window. A
