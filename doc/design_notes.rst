@@ -190,10 +190,11 @@ Line copies on the sample side
    code's delay. One whole run at tt with two such copies gave a shortest
    delay of 1.241 ns instead of 1.333 ns, but K = 19 and 23 moved about
    400 ps later than K = 0 and 4 (function 251 ps), and power rose from 22.63
-   to 25.01 mW, all of it on VDDD. The release side takes its start from the
-   sample sequencer, and a sample side later by more than four slots does not
-   hand the start over in the slot the codes assume. The copies were taken
-   out again. They need that hand-over reworked, and the search would also
+   to 25.01 mW, all of it on VDDD. The waveforms of that run were not
+   examined. The release side takes its start from the sample sequencer, so
+   the likely cause is that a sample side later by more than four slots hands
+   the start over in another slot than the codes assume. The copies were
+   taken out again. They need that hand-over checked, and the search would also
    stop the controller's clock, which comes from the sample sequencer, at any
    trim where the first-cut line loses its pulses.
 
