@@ -66,6 +66,14 @@ Phase generator at ss_cold
    the divider and less load on the gated clocks are the next step. Every
    ss_cold row is open until then.
 
+   The generator now starts with a latch set and reset by the rising edges of
+   its two clocks, as the plan's second revision asks, and has low-threshold
+   stacks in the latch and pulse gates and wider divider devices (clock path
+   notes). In the last clean-clone CI run the reset bench read 2.12, 3.13,
+   83.77 and 0.40 ps at tt, ss_hot, ss_cold and ff_cold, against 3.9, 105,
+   495 and 1.8 ps before. The ss_cold miss now comes from the branch
+   sequencer.
+
 d_cosim dropped controller outputs above bit 30
    The controller's outputs first left d_cosim as one 34-bit vector. The
    shim that ngspice's vlnggen builds forms its bit masks with a 32-bit
@@ -173,16 +181,17 @@ Skew between release lines A and B
    The image of the odd codes came from the lines themselves. The input
    selector's last NAND took line A's clock on the upper device of its stack
    and line B's on the lower one, so with ideal complementary clocks line B's
-   rising edge sat 14.3 ps off its 250 ps place at tt (12 ps at ff_cold) in a
-   deck of the two lines alone at the reset trim and F = 0. That deck was run
-   outside the project's benches. The NAND is now symmetric (each input drives
+   rising edge sat 15.5 ps off its 250 ps place at tt (12.2 ps at ff_cold) in
+   the line-skew block deck, which runs the two lines alone at the reset trim
+   and F = 0 on ideal clocks. The NAND is now symmetric (each input drives
    the upper device of one half stack and the lower device of the other), and
-   the same deck gives 0.5 ps at tt and 0.4 ps at ff_cold. The new phase
-   generator, which takes the rising edges of both lines, had made the skew
-   show as a 20 ps gap between the delays of odd and even codes in one whole
-   run at tt (function 10.4 ps). With the symmetric NAND the same whole run
-   gives 1.45 ps and a gain variation of 0.16 dB. The image itself was not
-   measured again, because the spur bench is not built.
+   the same deck gives 0.6 ps at tt and 0.4 ps at ff_cold. The deck was run
+   by hand at those two corners. The new phase generator, which takes the
+   rising edges of both lines, had made the skew show as a 20 ps gap between
+   the delays of odd and even codes in one whole run at tt (function 10.4 ps).
+   With the symmetric NAND the same whole run gives 1.45 ps and a gain
+   variation of 0.16 dB, as did the clean-clone CI run after it. The image
+   itself was not measured again, because the spur bench is not built.
 
 Line copies on the sample side
    The plan puts copies of the release lines at F = 0 in front of the sample
@@ -248,10 +257,10 @@ CI over its 60-minute bound
    an idle machine ran 50 % slower in the afternoon than in the morning. The
    ff_cold timing samples, each a chain of the search and the sweep, started
    44 and 46 minutes in, because signoff runs eight bench points at once and
-   takes the whole points and the earlier corners first. Not fixed yet. The
-   cuts in view are a search that stops once CAL_DONE has risen, the
-   reset-trim restarts as a run of their own beside the search, and a search
-   on the calibration path alone.
+   takes the whole points and the earlier corners first. The first two of
+   the cuts in view are made (shorter timing chain, below), and the next
+   clean-clone CI run took 2,745 s. A search on the calibration path alone is
+   not made.
 
 Shorter timing chain
    The search run now stops 3 ns after CAL_DONE rises, on ngspice's ``stop
@@ -271,6 +280,9 @@ Shorter timing chain
    took 17.9 minutes of wall time for both samples side by side. CAL_DONE
    rose at 87.50 and 87.51 ns, the trim (0, CAL_FAIL) and both end guard
    margins (-1,665.5 and -1,925.6 ps) read as in CI.
+   In the clean-clone CI run that followed, with the new phase generator and
+   the symmetric line selector as well, a timing sample used 1,371 to
+   1,771 CPU-s at tt and ff_cold, and the whole of CI took 2,745 s.
 
 Block notes
 -----------

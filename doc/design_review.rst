@@ -22,9 +22,12 @@ Runs marked *with its part* arrive together with the part they test.
      - Blocks the product
      - Each fine delay line has its own selector, loaded alike in both states,
        that passes CK for even K and CKB for odd K. The replica has the same
-       selector held on CK. Odd codes then carry the image of the odd/even
+       selector held on CK. Odd codes then carried the image of the odd/even
        release imbalance on the carrier, so their delay and gain at 1.0 GHz
-       move with the carrier's phase, and the spur misses.
+       moved with the carrier's phase, and the spur missed. The imbalance was
+       a 15.5 ps skew from the selector's last NAND, which took line A's clock
+       on one stack device and line B's on the other. A symmetric NAND cuts
+       it to 0.6 ps in the line-skew block deck at tt (design notes).
      - ``whole`` bench (K = 0, 4, 19 and 23 in CI at every corner, every
        measurable code in ``make typ`` and ``make corners``); ``timing`` bench
        (boundaries K to K + 1 for four consecutive K)

@@ -24,60 +24,65 @@ IREF ─► bias_mirrors ─► every bias current          controller ─► co
 This is the first whole circuit, every block as first-cut transistors with the
 controller joined by d_cosim. Every figure below comes from the schematic (no
 layout is drawn yet). Unless a row says otherwise, it comes from one
-clean-clone CI run (`bash .ci/run` with an empty HOME, 5,602 s or 93 minutes
-of wall time on 8 cores, on the commit that made the deck benches print their
-CPU time and corrected the timing bench's guard margins). Two earlier CI runs
-of the same netlists, on the commit that rewrote these results for the ss
-corners, the boundary error and the odd codes and on the commit that first
-corrected the guard margins, gave the same figures. Rows that miss, and every
-part not built yet, are listed with their reasons in `signoff/pending`.
+clean-clone CI run (`bash .ci/run` with an empty HOME, 2,745 s or 46 minutes
+of wall time on 8 cores, on the commit that recorded the line copies on the
+sample side as tried and taken out). That commit holds the phase generator
+with a rising-edge front end and the fine line's symmetric input selector.
+Rows that miss, and every part not built yet, are listed with their reasons
+in `signoff/pending`.
 
 | Row (specification limit) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Function (delay error at most 10 ps, K = 0, 4, 19, 23) | 2.63 ps, at one carrier phase; at exactly 1.0 GHz the delay and gain of odd codes move with the carrier's phase against the clock | fails: no delayed copy of the tone (the release lines pass no pulse at ss) | fails: no delayed copy of the tone (the release lines pass no pulse at ss) | 5.51 ps, at one carrier phase; at exactly 1.0 GHz the delay and gain of odd codes move with the carrier's phase against the clock |
-| Shortest delay (at most 0.75 ns) | 1.342 ns, missed | fails: no delayed copy of the tone (the release lines pass no pulse at ss) | fails: no delayed copy of the tone (the release lines pass no pulse at ss) | 1.041 ns, missed |
-| Longest delay (at least 5.5 ns) | 7.097 ns | fails: no delayed copy of the tone (the release lines pass no pulse at ss) | fails: no delayed copy of the tone (the release lines pass no pulse at ss) | 6.801 ns |
-| Gain variation over coarse codes (at most 0.5 dB) | 0.954 dB, missed, at one carrier phase; at exactly 1.0 GHz the delay and gain of odd codes move with the carrier's phase against the clock | fails: no delayed copy of the tone (the release lines pass no pulse at ss) | fails: no delayed copy of the tone (the release lines pass no pulse at ss) | 0.257 dB, at one carrier phase; at exactly 1.0 GHz the delay and gain of odd codes move with the carrier's phase against the clock |
-| Power (at most 21 mW, typical only) | 22.80 mW at GAIN = 3, missed | | | |
-| Boundary error after calibration (at most 10 ps, two mismatch samples) | fails at every corner: the search ends on a rail, the fine code is not monotonic, a release line can lose its pulses under mismatch, and odd codes carry the image of the odd/even release imbalance | fails | fails | fails |
+| Function (delay error at most 10 ps, K = 0, 4, 19, 23) | 1.45 ps, at one carrier phase | fails: no delayed copy of the tone (the release lines pass no pulse at ss) | fails: no delayed copy of the tone (the release lines pass no pulse at ss) | 1.05 ps, at one carrier phase |
+| Shortest delay (at most 0.75 ns) | 1.333 ns, missed | fails: no delayed copy of the tone | fails: no delayed copy of the tone | 1.023 ns, missed |
+| Longest delay (at least 5.5 ns) | 7.083 ns | fails: no delayed copy of the tone | fails: no delayed copy of the tone | 6.771 ns |
+| Gain variation over coarse codes (at most 0.5 dB) | 0.158 dB, at one carrier phase | fails: no delayed copy of the tone | fails: no delayed copy of the tone | 0.224 dB, at one carrier phase |
+| Power (at most 21 mW, typical only) | 22.63 mW at GAIN = 3, missed | | | |
+| Boundary error after calibration (at most 10 ps, two mismatch samples) | fails: the search ends on a rail and the release lines lose their pulses, so no fine step is measured | fails, and the first sample stops | fails, and the first sample stops | fails |
 | Input-referred noise (at most 8 nV/rtHz, tt and ss_hot) | 10.07 nV/rtHz at GAIN = 3, missed | 13.92 at GAIN = 3, missed | | |
-| Reset alignment (project row, at most 10 ps) | 3.9 ps | 105 ps, missed | 495 ps, missed | 1.8 ps |
+| Reset alignment (project row, at most 10 ps) | 2.12 ps | 3.13 ps | 83.77 ps, missed | 0.40 ps |
 
-Power at tt is 11.67 mW on VDDA and 10.63 mW on VDDD from the transistors at
-GAIN = 3, plus the controller's 0.5 mW budget. At ss_hot and ss_cold the
-release lines pass no pulse, so no delayed copy of the tone exists at either
-corner. The whole bench stops at both corners with an error. At ss_hot the
-output envelope has extra dips and the marker and phase delays of a code
-disagree, and at ss_cold the release side starts about 18 ns late, after the
-first hitless step. The reset bench shows the phase generator 105 and 495 ps
-off at these two corners. The search ends on a rail (trim 0, CAL_FAIL) at
-every corner in both mismatch samples. The release lines alone lose their
-pulses from F = 7 or 8 on at the reset trim and at every F at trim 0, so the
-timing bench prints no fine step and no boundary error. Its end guard margin
-(K = 27 at F = 31, the trim found) reads -1,665.5 and -1,925.6 ps at tt, so
-the release runs into the branch's next track. It reads -2,652.1 ps in the
-second ss_hot sample, while the first measured no K = 27 code because one
-phase had no release in its window. At ff_cold it reads -5,002.9 and
--5,149.3 ps, but there up to seven release gates fire twice in one window
-at trim 0. At ss_cold the sweep shows no start marker. The detector's balance
-point, printed by `make detector` in the same run, is -0.003 ps at tt and
-0.50 ps at ss_cold (recorded, it gates nothing).
+Power at tt is 11.02 mW on VDDA and 11.11 mW on VDDD from the transistors at
+GAIN = 3, plus the controller's 0.5 mW budget. The release lines A and B took
+their clocks through different devices of the selector's last NAND, so line
+B sat 15.5 ps off its 250 ps place at tt. With the new phase generator that
+skew showed as a 20 ps gap between odd and even codes (function 10.4 ps in a
+whole run at tt). The selector is now symmetric, and the line-skew block deck
+gives 0.6 ps at tt (design notes). The odd codes had carried
+the image of that skew on the carrier, which made their delay and gain move
+with the carrier's phase against the clock. The whole bench runs at one
+carrier phase, and the phase was not varied again after the fix.
+
+At ss_hot and ss_cold the release lines pass no pulse, so no delayed copy of
+the tone exists, and the whole bench stops with an error at both corners.
+The search ends on a rail (trim 0, CAL_FAIL) in every sample that finished,
+with CAL_DONE at 87.1 ns at tt, 87.8 and 87.9 ns in the second sample at
+ss_hot and ss_cold, and 86.7 ns at ff_cold. At trim 0 the release lines lose their pulses, and at the reset
+trim from F = 7 or 8 on, so the timing bench prints no fine step, no
+boundary error and no end guard margin, and many codes have a phase without
+a release. In the first mismatch sample at ss_hot and ss_cold the reset-trim
+run beside the search shows too few start markers, and that sample stops.
+At tt the release delays of the four phases at F = 0 (first sample, trim 0)
+lie within 10 ps of each other (1,992.2 to 2,001.9 ps). The reset bench now
+meets its row at tt, ss_hot and ff_cold. At ss_cold the branch sequencer's
+ring shift takes longer than a slot (clock path notes). The detector's
+balance point, printed by `make detector` in the same run, is -0.003 ps at
+tt and 0.50 ps at ss_cold (recorded, it gates nothing).
 
 Every measurable coarse code at tt (K = 0 to 26, the reset trim) was run once
 outside CI with `BANLAG_ALL_CODES=1 signoff sim signoff/banlag.toml whole
---corner tt`, as `make typ` does: delay error 3.48 ps over 27 codes (limit
-10 ps), shortest delay 1.342 ns, longest 7.843 ns at K = 26, gain variation
-1.10 dB. The chain gain at 1.0 GHz is about -5.5 dB for even K and -6.3 dB for
-odd K in that run. These figures hold at the bench's carrier phase only. Odd
-codes are released through CKB and carry the image of the odd/even release
-imbalance on the carrier, so at exactly 1.0 GHz the delay and gain of odd
-codes move with the carrier's phase against the clock. The controller accepts
-K = 0 to 27, but K = 27 gives no delayed copy at tt, because its release runs
-into the branch's next track. `make corners` has not been run. The spur row is
-missed on the transistors already, because the odd codes carry that image
-above the limit without mismatch. Its bench waits for the model, as do the
-cancellation and model agreement rows, and the logic rows wait for the logic
-bench and flow.
+--corner tt`, as `make typ` does, on the commit that CI ran: delay error
+2.66 ps over 27 codes (limit 10 ps), shortest delay 1.333 ns, longest
+7.830 ns at K = 26, gain variation 0.28 dB, 4,698 CPU-s. The chain gain at
+1.0 GHz lies between -5.78 and -6.05 dB, with no pattern between odd and even
+K. An earlier run of the same kind, before the new phase generator and the
+symmetric selector, gave 3.48 ps and 1.10 dB, with odd K about 0.8 dB below
+even K. These figures hold at the
+bench's carrier phase. The controller accepts K = 0 to 27, but K = 27 gave no
+delayed copy at tt in an earlier run, because its release ran into the
+branch's next track. `make corners` has not been run. The spur bench waits
+for the model, as do the cancellation and model agreement rows, and the
+logic rows wait for the logic bench and flow.
 
 ## Simulation cost
 
@@ -86,10 +91,12 @@ controller takes its first code when RSTN rises, so a whole-circuit run needs
 no separate load. The whole bench runs two whole-circuit runs a corner, side
 by side: K = 0 with a hitless step to K = 4, and K = 19 with a step to K = 23,
 68 ns each. The timing bench runs, for each of two fixed-seed mismatch samples
-at every corner, the search on the clock and calibration path (120 ns), every
-fine code on the release lines alone at the reset trim and at the trim
-found, and one clock-path run that restarts the release side at four codes
-with the trim found and two with the reset trim. The coarse boundaries of
+at every corner, the search on the clock and calibration path, which stops
+3 ns after CAL_DONE rises (at most 140 ns), every fine code on the release
+lines alone at the reset trim and at the trim found, one clock-path run beside
+the search that restarts the release side at two codes with the reset trim
+(42 ns), and one clock-path run after the search that restarts it at four
+codes with the trim found (74 ns). The coarse boundaries of
 K = 4 to 8 and both guard codes come from those four codes, because a run at
 K releases branch s + 2m in the slot and on the release phase where a run at
 K + 2m would release branch s. Only that branch's own enable driver differs,
@@ -104,23 +111,21 @@ order they were asked for.
 
 | Bench, CPU seconds in the CI run | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| whole (two runs) | 1,931 | 1,653 (stopped) | 1,629 (stopped) | 2,900 |
-| timing (each sample) | 2,757 and 2,720 | 2,264 and 2,197 | 2,341 and 2,338 | 3,261 and 3,250 |
-| reset deck | 183 | 214 | 217 | 197 |
-| noise deck | 2.0 | 2.8 | | |
-| detector deck (`make detector`) | 51 | | 55 | |
+| whole (two runs) | 1,349 | 967 (stopped) | 1,195 (stopped) | 1,867 |
+| timing (each sample) | 1,442 and 1,371 | 728 (stopped) and 1,170 | 941 (stopped) and 1,194 | 1,771 and 1,717 |
+| reset deck | 73 | 78 | 72 | 83 |
+| noise deck | 1.1 | 1.1 | | |
+| detector deck (`make detector`) | 33 | | 37 | |
 
-The whole and timing benches together took about 487 CPU-minutes in this run,
-and the `signoff run` part of CI 5,455 s of wall time, over the 60-minute
-bound for CI. The same netlists took about 281 CPU-minutes and 3,238 s in the
-CI run on the commit that rewrote the results for the ss corners, and the whole
-of CI 4,721 s on the commit that first corrected the guard margins. The speed of this machine changed within the day: a small RC
-deck used 5.2 s of user time per 100 ns of transient in the morning and 7.8 s
-in the afternoon, each time on an otherwise idle machine. A timing sample is a
-chain of two runs (the search, then the sweep at the trim found), and signoff
-runs at most eight bench points at once, so the timing points of the last
-corners start late. In this run the ff_cold timing samples started their
-searches 44 and 46 minutes after CI began.
+The whole and timing benches together took about 262 CPU-minutes in this
+run, and the whole of CI 2,745 s of wall time. The previous clean-clone CI
+run took 5,602 s, with a timing sample at tt of 2,757 and 2,720 CPU-s. Most
+of that sample was the search, which ran a fixed 120 ns, and the sweep after
+it restarted the release side at six codes. The search now stops 3 ns after
+CAL_DONE rises and the reset-trim restarts run beside it (design notes,
+shorter timing chain). The whole bench at ss_hot and ss_cold and the first
+timing sample at those corners stop early, so a CI run with a working
+release line at ss will take longer.
 
 ## Tools
 
