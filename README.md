@@ -25,8 +25,9 @@ This is the first whole circuit, every block as first-cut transistors with the
 controller joined by d_cosim. Every figure below comes from the schematic (no
 layout is drawn yet). Unless a row says otherwise, it comes from one
 clean-clone CI run (`bash .ci/run` with an empty HOME, 2,745 s or 46 minutes
-of wall time on 8 cores, on the commit that recorded the line copies on the
-sample side as tried and taken out). That commit holds the phase generator
+of wall time on 8 cores, on the commit whose design notes say that the
+waveforms of the sample-side line copies were not examined). That commit
+holds the phase generator
 with a rising-edge front end and the fine line's symmetric input selector.
 Rows that miss, and every part not built yet, are listed with their reasons
 in `signoff/pending`.
