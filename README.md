@@ -29,7 +29,8 @@ of wall time on 8 cores, on the commit whose design notes say that the
 waveforms of the sample-side line copies were not examined). That commit
 holds the phase generator
 with a rising-edge front end and the fine line's symmetric input selector.
-Rows that miss, and every part not built yet, are listed with their reasons
+A second clean-clone CI run, on the commit that wrote these results, gave the
+same figures in 2,936 s. Rows that miss, and every part not built yet, are listed with their reasons
 in `signoff/pending`.
 
 | Row (specification limit) | tt | ss_hot | ss_cold | ff_cold |
