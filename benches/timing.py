@@ -99,6 +99,24 @@ def sweep_run(corner, folder, plan):
     return code_timing(time, data, corner.vddd, plan)
 
 
+def reset_trim_run(corner):
+    """Codes at the reset trim, in their own run beside the search.
+
+    Only the uncalibrated figures come from this run, so a record without its
+    start markers leaves those figures unprinted instead of stopping the
+    sample. A failed ngspice run still stops it.
+    """
+    plan = [(code, RESET_TRIM) for code in UNCALIBRATED_RUNS]
+    path, text = sweep_deck(corner, corner.folder / "sweep_reset", plan)
+    common.run_decks([(path, text)], common.CLOCK_RUN_GB)
+    time, data = waves.read_wrdata(path.parent / "gates.txt", GATES + ["start"])
+    try:
+        return code_timing(time, data, corner.vddd, plan)
+    except common.BenchError as error:
+        print(f"codes at trim {RESET_TRIM} not measured: {error}")
+        return {}
+
+
 def start_markers(time, data, vddd, count):
     starts = edges.crossings(time, data["start"], vddd / 2, rising=True)
     if starts.size < count:
@@ -287,8 +305,7 @@ def main():
     with ThreadPoolExecutor(max_workers=3) as pool:
         searching = pool.submit(search.run_search, corner, corner.folder / "search")
         uncalibrated_steps = pool.submit(lines_run, corner, RESET_TRIM)
-        uncalibrated = pool.submit(sweep_run, corner, corner.folder / "sweep_reset",
-                                   [(code, RESET_TRIM) for code in UNCALIBRATED_RUNS])
+        uncalibrated = pool.submit(reset_trim_run, corner)
         trim, failed, done = searching.result()
         uncalibrated_steps = uncalibrated_steps.result()
         uncalibrated = uncalibrated.result()

@@ -123,3 +123,34 @@ def test_reset_trim_sweep_restarts_twice_in_42_ns(tmp_path, monkeypatch):
     assert f"tran 20p {42e-9:.6e} 0 20p" in text
     _, text = timing.sweep_deck(CORNER, tmp_path, [(code, 0) for code in timing.CALIBRATED_RUNS])
     assert f"tran 20p {74e-9:.6e} 0 20p" in text
+
+
+def _reset_trim_record(tmp_path, monkeypatch, starts):
+    """A reset-trim run whose record holds `starts` start markers and no gate edges."""
+    corner = type("Corner", (), {"name": "tt", "vdd": 1.8, "vddd": VDDD, "folder": tmp_path})()
+    monkeypatch.setattr(common, "sweep_head", lambda corner, title: f"* {title}\n")
+    monkeypatch.setattr(common, "run_decks", lambda decks, gigabytes: None)
+    time = np.linspace(0, 42e-9, 4201)
+    start = np.zeros_like(time)
+    for index in range(starts):
+        start[(time > 12e-9 + index * 16e-9) & (time < 13e-9 + index * 16e-9)] = VDDD
+    data = {name: np.zeros_like(time) for name in timing.GATES}
+    data["start"] = start
+    monkeypatch.setattr(waves, "read_wrdata", lambda path, names: (time, {name: data[name] for name in names}))
+    return corner
+
+
+def test_reset_trim_run_without_start_markers_leaves_its_codes_unmeasured(tmp_path, monkeypatch, capsys):
+    corner = _reset_trim_record(tmp_path, monkeypatch, starts=1)
+    assert timing.reset_trim_run(corner) == {}
+    assert "codes at trim 64 not measured: 1 start markers for 2 restarts" in capsys.readouterr().out
+
+
+def test_reset_trim_run_stops_the_sample_when_ngspice_fails(tmp_path, monkeypatch):
+    corner = _reset_trim_record(tmp_path, monkeypatch, starts=2)
+
+    def failed(decks, gigabytes):
+        raise common.BenchError("ngspice failed")
+    monkeypatch.setattr(common, "run_decks", failed)
+    with pytest.raises(common.BenchError, match="ngspice failed"):
+        timing.reset_trim_run(corner)
