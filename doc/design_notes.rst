@@ -283,6 +283,14 @@ Shorter timing chain
    In the clean-clone CI run that followed, with the new phase generator and
    the symmetric line selector as well, a timing sample used 1,371 to
    1,771 CPU-s at tt and ff_cold, and the whole of CI took 2,745 s.
+   In that run the first sample at ss_hot and at ss_cold stopped, because the
+   42 ns reset-trim run held one and no start markers for its two restarts,
+   while in the 106 ns sweep those restarts had come last. Only the
+   uncalibrated codes come from that run, so a record without its start
+   markers now leaves just those codes unmeasured. In the next CI run the
+   first sample at ss_hot and at ss_cold then stopped in the sweep at the trim
+   found (two and no start markers for four restarts), which is the release
+   side failing at ss, not the bench.
 
 Block notes
 -----------

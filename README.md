@@ -30,7 +30,8 @@ waveforms of the sample-side line copies were not examined). That commit
 holds the phase generator
 with a rising-edge front end and the fine line's symmetric input selector.
 A second clean-clone CI run, on the commit that wrote these results, gave the
-same figures in 2,936 s. Rows that miss, and every part not built yet, are listed with their reasons
+same figures in 2,936 s, and a third, on the commit that lets a reset-trim run
+without start markers leave only its own codes unmeasured, in 3,093 s. Rows that miss, and every part not built yet, are listed with their reasons
 in `signoff/pending`.
 
 | Row (specification limit) | tt | ss_hot | ss_cold | ff_cold |
@@ -62,8 +63,8 @@ with CAL_DONE at 87.1 ns at tt, 87.8 and 87.9 ns in the second sample at
 ss_hot and ss_cold, and 86.7 ns at ff_cold. At trim 0 the release lines lose their pulses, and at the reset
 trim from F = 7 or 8 on, so the timing bench prints no fine step, no
 boundary error and no end guard margin, and many codes have a phase without
-a release. In the first mismatch sample at ss_hot and ss_cold the reset-trim
-run beside the search shows too few start markers, and that sample stops.
+a release. In the first mismatch sample at ss_hot and ss_cold the release
+side shows too few start markers, and that sample stops.
 At tt the release delays of the four phases at F = 0 (first sample, trim 0)
 lie within 10 ps of each other (1,992.2 to 2,001.9 ps). The reset bench now
 meets its row at tt, ss_hot and ff_cold. At ss_cold the branch sequencer's
