@@ -71,8 +71,11 @@ detector:
 
 cal: ctrl $(PYTHON)
 	mkdir -p build/trim
-	BANLAG_TRIM_OUT=$(CURDIR)/build/trim/$(CORNER).txt signoff sim $(CONFIG) timing --corner $(CORNER) --samples 0
-	@grep -E '^(trim_code|cal_fail|fine_step_uncal_ps|fine_step_ps) =' build/signoff/banlag.sim.timing/spec/timing/$(CORNER)/command.log
+	@status=0; \
+	BANLAG_TRIM_OUT=$(CURDIR)/build/trim/$(CORNER).txt signoff sim $(CONFIG) timing --corner $(CORNER) --samples 0 \
+	    || status=$$?; \
+	grep -E '^(trim_code|cal_fail|fine_step_uncal_ps|fine_step_ps) =' build/signoff/banlag.sim.timing/spec/timing/$(CORNER)/command.log; \
+	exit $$status
 
 typ: ctrl $(PYTHON)
 	@test -f build/trim/tt.txt || $(MAKE) cal CORNER=tt

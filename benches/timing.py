@@ -10,10 +10,15 @@ the coarse boundaries in one clock-path run that restarts the release side at
 four codes with the trim found. A code's delay is the mean over the four phases
 of release edge minus sampling edge, taken from the gates a few ns after a
 restart.
+
+The bench prints every figure that it measured, and then fails if a code, a
+fine step or a figure built from them was not measured, at the trim found or
+at the reset trim. A failed ngspice run stops it at once.
 """
 
 import os
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -99,12 +104,12 @@ def sweep_run(corner, folder, plan):
     return code_timing(time, data, corner.vddd, plan)
 
 
-def reset_trim_run(corner):
+def reset_trim_run(corner, misses):
     """Codes at the reset trim, in their own run beside the search.
 
-    Only the uncalibrated figures come from this run, so a record without its
-    start markers leaves those figures unprinted instead of stopping the
-    sample. A failed ngspice run still stops it.
+    A record without its start markers adds to `misses`, so the search and
+    the sweep after it still run and print before the bench fails. A failed
+    ngspice run raises.
     """
     plan = [(code, RESET_TRIM) for code in UNCALIBRATED_RUNS]
     path, text = sweep_deck(corner, corner.folder / "sweep_reset", plan)
@@ -113,7 +118,7 @@ def reset_trim_run(corner):
     try:
         return code_timing(time, data, corner.vddd, plan)
     except common.BenchError as error:
-        print(f"codes at trim {RESET_TRIM} not measured: {error}")
+        misses.add(f"codes at trim {RESET_TRIM}: {error}")
         return {}
 
 
@@ -243,17 +248,41 @@ def fine_steps(folder, vddd):
     return edges.fine_carry_steps(offsets["line_a"], offsets["line_b"])
 
 
-def lines_run(corner, trim):
+def lines_run(corner, trim, misses):
+    """Fine steps at `trim`, or None after adding to `misses`. A failed ngspice run raises."""
     path, text = lines_deck(corner, corner.folder, trim)
     common.run_decks([(path, text)], common.SMALL_RUN_GB)
     try:
         return fine_steps(path.parent, corner.vddd)
     except edges.EdgeError as error:
-        print(f"fine steps at trim {trim} not measured: {error}")
+        misses.add(f"fine steps at trim {trim}: {error}")
         return None
 
 
 # REPORT
+
+class Misses:
+    """What the bench exists to print and could not measure; the bench fails on them at its end."""
+
+    def __init__(self):
+        self.items = []
+        self._lock = threading.Lock()
+
+    def add(self, text):
+        with self._lock:
+            self.items.append(text)
+
+
+def expected_codes(trim):
+    """Every (code, trim) that the sweeps at the trim found and at the reset trim give."""
+    runs = [(code, trim) for code in CALIBRATED_RUNS] + [(code, RESET_TRIM) for code in UNCALIBRATED_RUNS]
+    return {(code, run_trim) for run_code, run_trim in runs for code in coarse_targets(run_code)}
+
+
+def report_missing_codes(results, trim, misses):
+    for code, code_trim in sorted(expected_codes(trim) - set(results)):
+        misses.add(f"code {code} (K = {code >> 5}, F = {code & 31}) at trim {code_trim}")
+
 
 def report_phases(results, trim):
     for fine in (0, 31):
@@ -263,23 +292,27 @@ def report_phases(results, trim):
                 print(f"release_phase{phase}_f{fine}_ps = {delay * 1e12:.2f}")
 
 
-def report_guards(results, trim):
+def report_guards(results, trim, misses):
     if (32 * K_SMALLEST, trim) in results:
         print(f"guard_start_ps = {results[32 * K_SMALLEST, trim][2][0] * 1e12:.1f}")
+    else:
+        misses.add(f"guard_start_ps: code {32 * K_SMALLEST} at trim {trim} was not measured")
     if (32 * K_LARGEST + 31, trim) in results:
         margin = results[32 * K_LARGEST + 31, trim][2][1]
         if np.isnan(margin):
-            print("guard_end_ps not printed: a release end or the track after it is past the record")
+            misses.add("guard_end_ps: a release end or the track after it is past the record")
         else:
             print(f"guard_end_ps = {margin * 1e12:.1f}")
+    else:
+        misses.add(f"guard_end_ps: code {32 * K_LARGEST + 31} at trim {trim} was not measured")
 
 
-def report_boundary(name, steps, results, trim, pairs):
+def report_boundary(name, steps, results, trim, pairs, misses):
     """Largest step error over the fine carries and the coarse boundaries."""
     missing = [low for low, high in pairs if (low, trim) not in results or (high, trim) not in results]
     if steps is None or missing:
-        print(f"{name} not printed: " + ("the fine steps" if steps is None else f"codes {missing}")
-              + " were not measured")
+        misses.add(f"{name}: " + ("the fine steps" if steps is None else f"codes {missing}")
+                   + " were not measured")
         return
     delays = {}
     for low, high in pairs:
@@ -290,9 +323,9 @@ def report_boundary(name, steps, results, trim, pairs):
     print(f"{name} = {max(errors) * 1e12:.3f}")
 
 
-def report_step(name, steps):
+def report_step(name, steps, misses):
     if steps is None:
-        print(f"{name} not printed: the fine steps were not measured")
+        misses.add(f"{name}: the fine steps were not measured")
     else:
         print(f"{name} = {np.mean(steps) * 1e12:.3f}")
 
@@ -301,11 +334,13 @@ def main():
     trim_out = os.environ.get("BANLAG_TRIM_OUT")
     corner = common.Corner()
 
+    misses = Misses()
+
     # The runs at the reset trim need no search, so they run beside it.
     with ThreadPoolExecutor(max_workers=3) as pool:
         searching = pool.submit(search.run_search, corner, corner.folder / "search")
-        uncalibrated_steps = pool.submit(lines_run, corner, RESET_TRIM)
-        uncalibrated = pool.submit(reset_trim_run, corner)
+        uncalibrated_steps = pool.submit(lines_run, corner, RESET_TRIM, misses)
+        uncalibrated = pool.submit(reset_trim_run, corner, misses)
         trim, failed, done = searching.result()
         uncalibrated_steps = uncalibrated_steps.result()
         uncalibrated = uncalibrated.result()
@@ -322,7 +357,7 @@ def main():
         if trim == RESET_TRIM:
             calibrated_steps = uncalibrated_steps
         else:
-            calibrated_steps = pool.submit(lines_run, corner, trim).result()
+            calibrated_steps = pool.submit(lines_run, corner, trim, misses).result()
         results = sweeping.result()
 
     # At a trim found equal to the reset trim, the reset-trim run has the last word
@@ -332,12 +367,16 @@ def main():
     for code, code_trim in sorted(results):
         print(f"{code:6d} {code >> 5:3d} {code & 31:3d} {code_trim:5d} {results[code, code_trim][0] * 1e12:10.2f}")
 
+    report_missing_codes(results, trim, misses)
     report_phases(results, trim)
-    report_guards(results, trim)
-    report_step("fine_step_uncal_ps", uncalibrated_steps)
-    report_step("fine_step_ps", calibrated_steps)
-    report_boundary("boundary_error_ps", calibrated_steps, results, trim, boundary_pairs())
-    report_boundary("boundary_error_uncal_ps", uncalibrated_steps, results, RESET_TRIM, boundary_pairs()[:1])
+    report_guards(results, trim, misses)
+    report_step("fine_step_uncal_ps", uncalibrated_steps, misses)
+    report_step("fine_step_ps", calibrated_steps, misses)
+    report_boundary("boundary_error_ps", calibrated_steps, results, trim, boundary_pairs(), misses)
+    report_boundary("boundary_error_uncal_ps", uncalibrated_steps, results, RESET_TRIM, boundary_pairs()[:1],
+                    misses)
+    if misses.items:
+        common.fail("not measured: " + "; ".join(misses.items))
     print(f"cpu_s = {common.cpu_seconds():.0f}")
 
 

@@ -285,12 +285,14 @@ Shorter timing chain
    1,771 CPU-s at tt and ff_cold, and the whole of CI took 2,745 s.
    In that run the first sample at ss_hot and at ss_cold stopped, because the
    42 ns reset-trim run held one and no start markers for its two restarts,
-   while in the 106 ns sweep those restarts had come last. Only the
-   uncalibrated codes come from that run, so a record without its start
-   markers now leaves just those codes unmeasured. In the next CI run the
-   first sample at ss_hot and at ss_cold then stopped in the sweep at the trim
-   found (two and no start markers for four restarts), which is the release
-   side failing at ss, not the bench.
+   while in the 106 ns sweep those restarts had come last. In a later CI run
+   those samples stopped in the sweep at the trim found (two and no start
+   markers for four restarts), which is the release side failing at ss.
+   The timing bench prints every figure that it measured and then fails if
+   any code, fine step, guard margin or boundary error was not measured, at
+   the trim found or at the reset trim; a failed ngspice run stops it at
+   once. The fine steps were measured in no sample of the last CI runs, so
+   until the release lines hold their pulses every timing sample fails.
 
 Block notes
 -----------

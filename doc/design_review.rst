@@ -156,3 +156,22 @@ review. Each was checked against the circuit as built.
        its coefficient from a block run at the same corner, for both spur and
        cancellation.
      - With its part (the model), on the pending list
+
+Findings in the benches
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - A reset-trim record without start markers, or lines without fine
+       steps, read "not measured" and the timing bench passed.
+     - Hides a failure
+     - The bench prints what it measured, then fails on what it could not.
+     - Timing bench unit tests

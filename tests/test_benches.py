@@ -107,13 +107,15 @@ def test_start_guard_goes_negative_when_a_release_starts_in_the_track():
     assert results[0, 64][2][0] == pytest.approx(-0.05e-9, abs=0.5e-12)
 
 
-def test_end_guard_past_the_record_is_not_printed(capsys):
+def test_end_guard_past_the_record_is_not_printed_and_is_a_miss(capsys):
     time = np.arange(0, 24e-9, STEP)
     data = gates(time, 1.5e-9, release_width=15e-9)
     data["start"] = pulse(time, 8.5e-9, 10e-9)
     results = timing.code_timing(time, data, VDDD, [(32 * 27 + 31, 64)])
-    timing.report_guards(results, 64)
-    assert "guard_end_ps not printed" in capsys.readouterr().out
+    misses = timing.Misses()
+    timing.report_guards(results, 64, misses)
+    assert "guard_end_ps" not in capsys.readouterr().out
+    assert any(item.startswith("guard_end_ps: a release end") for item in misses.items)
 
 
 def test_code_timing_needs_a_start_per_code():
@@ -127,12 +129,17 @@ def test_code_timing_needs_a_start_per_code():
 def test_boundary_report_takes_the_worst_of_fine_and_coarse(capsys):
     step = 250e-12 / 32
     results = {(159, 64): (1.0e-9,), (160, 64): (1.0e-9 + step + 4e-12,)}
-    timing.report_boundary("error", [step, step - 6e-12], results, 64, [(159, 160)])
+    misses = timing.Misses()
+    timing.report_boundary("error", [step, step - 6e-12], results, 64, [(159, 160)], misses)
     assert capsys.readouterr().out.strip() == "error = 6.000"
-    timing.report_boundary("error", [step, step + 2e-12], results, 64, [(159, 160)])
+    timing.report_boundary("error", [step, step + 2e-12], results, 64, [(159, 160)], misses)
     assert capsys.readouterr().out.strip() == "error = 4.000"
-    timing.report_boundary("error", None, results, 64, [(159, 160)])
-    assert "not printed" in capsys.readouterr().out
+    assert misses.items == []
+    timing.report_boundary("error", None, results, 64, [(159, 160)], misses)
+    assert capsys.readouterr().out == ""
+    assert misses.items == ["error: the fine steps were not measured"]
+    timing.report_boundary("error", [step], {(159, 64): (1.0e-9,)}, 64, [(159, 160)], misses)
+    assert misses.items[-1] == "error: codes [159] were not measured"
 
 
 def test_restart_preset_follows_the_release_slot_formula():

@@ -140,10 +140,11 @@ def _reset_trim_record(tmp_path, monkeypatch, starts):
     return corner
 
 
-def test_reset_trim_run_without_start_markers_leaves_its_codes_unmeasured(tmp_path, monkeypatch, capsys):
+def test_reset_trim_run_without_start_markers_is_a_miss(tmp_path, monkeypatch):
     corner = _reset_trim_record(tmp_path, monkeypatch, starts=1)
-    assert timing.reset_trim_run(corner) == {}
-    assert "codes at trim 64 not measured: 1 start markers for 2 restarts" in capsys.readouterr().out
+    misses = timing.Misses()
+    assert timing.reset_trim_run(corner, misses) == {}
+    assert misses.items == ["codes at trim 64: 1 start markers for 2 restarts"]
 
 
 def test_reset_trim_run_stops_the_sample_when_ngspice_fails(tmp_path, monkeypatch):
@@ -153,4 +154,4 @@ def test_reset_trim_run_stops_the_sample_when_ngspice_fails(tmp_path, monkeypatc
         raise common.BenchError("ngspice failed")
     monkeypatch.setattr(common, "run_decks", failed)
     with pytest.raises(common.BenchError, match="ngspice failed"):
-        timing.reset_trim_run(corner)
+        timing.reset_trim_run(corner, timing.Misses())

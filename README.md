@@ -30,8 +30,8 @@ waveforms of the sample-side line copies were not examined). That commit
 holds the phase generator
 with a rising-edge front end and the fine line's symmetric input selector.
 A second clean-clone CI run, on the commit that wrote these results, gave the
-same figures in 2,936 s, and a third, on the commit that lets a reset-trim run
-without start markers leave only its own codes unmeasured, in 3,093 s. Rows that miss, and every part not built yet, are listed with their reasons
+same figures in 2,936 s, and a third, on a later commit that changed only how
+the timing bench reads its reset-trim run, in 3,093 s. Rows that miss, and every part not built yet, are listed with their reasons
 in `signoff/pending`.
 
 | Row (specification limit) | tt | ss_hot | ss_cold | ff_cold |
@@ -151,7 +151,8 @@ After that, the two main commands are:
 
 `make cal CORNER=ss_cold` runs the timing bench at that corner without
 mismatch, prints the trim code and the fine step before and after the search,
-and writes the trim that `make typ` loads. `make corners` runs every
+and writes the trim that `make typ` loads. It fails, after printing what it
+measured, when the bench could not measure one of its figures. `make corners` runs every
 measurable coarse code at all four corners. `make core`, `make model`, `make logic` and `make datasheet`
 are not built yet and fail with a pointer to `signoff/pending`.
 
