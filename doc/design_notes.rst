@@ -167,15 +167,15 @@ Image of the odd codes
    with two tones (1.0 and 1.0625 GHz), repeated with the carrier 90 degrees
    later against the clock, separate each code's direct transfer at 1.0 GHz
    from the image that lands on the carrier there, at a quarter of the
-   sample rate. Odd codes carry an image far above that of even codes and
-   above the spur limit, without mismatch, and the 1.0625 GHz tone gets its
-   image at 0.9375 GHz. With the image set aside, the codes agree closely in
-   delay and gain. With it, the delay and gain of an odd code at exactly
-   1.0 GHz move either way with the carrier's phase against the clock. Our
-   whole bench runs at one carrier phase and read this as odd K sitting below
-   even K. So the function and gain figures hold at that phase only, the gain
-   row misses for this reason, and the spur row is missed on the transistors
-   before any mismatch.
+   sample rate. With the first-cut selector, odd codes carried an image far
+   above that of even codes and above the spur limit, without mismatch, and
+   the 1.0625 GHz tone got its image at 0.9375 GHz. With the image set aside,
+   the codes agreed closely in delay and gain. With it, the delay and gain of
+   an odd code at exactly 1.0 GHz moved either way with the carrier's phase
+   against the clock. Our whole bench runs at one carrier phase and read this
+   as odd K sitting below even K, so the gain row missed. The cause and its
+   fix are in the next paragraph. The spur row is missed on the transistors
+   under mismatch (spurs under mismatch, below).
 
 Skew between release lines A and B
    The image of the odd codes came from the lines themselves. The input
@@ -192,6 +192,25 @@ Skew between release lines A and B
    With the symmetric NAND the same whole run gives 1.45 ps and a gain
    variation of 0.16 dB, as did the clean-clone CI run after it. The image
    itself was not measured again, because the spur bench is not built.
+
+Spurs under mismatch
+   Whole-circuit runs at tt on the transistors with fixed-seed samples of the
+   kit's mismatch models, one tone at 1.0625 GHz, K = 0, F = 0 and the reset
+   trim loaded, made outside the project's benches and not repeated here,
+   put interleaving spurs above the spur limit: the tone's image at
+   0.9375 GHz, and a tone at 1.0 GHz, a quarter of the sample rate, that the
+   input does not make. In those samples release line B sat away from its
+   250 ps place behind line A, and in one of them line B passed no pulse, so
+   the output held no delayed copy at all. Without mismatch the same run kept
+   both tones below the limit, so the symmetric selector did remove the skew
+   of the first cut. What is left is the mismatch that the spur row names.
+   The release phase generator takes its timing from the rising edges of
+   both release lines, so every code carries the skew between lines A and B,
+   which one trim for both lines cannot remove, together with the spreads
+   between the sample phases. The line-skew block deck runs without mismatch
+   on ideal clocks, the whole bench runs without mismatch, and the spur bench
+   waits for the model, so none of the project's benches shows this. The
+   spur row is missed on the transistors under mismatch.
 
 Line copies on the sample side
    The plan puts copies of the release lines at F = 0 in front of the sample

@@ -157,8 +157,8 @@ review. Each was checked against the circuit as built.
        cancellation.
      - With its part (the model), on the pending list
 
-Findings in the benches
------------------------
+Findings in the built circuit and its benches
+---------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -175,3 +175,9 @@ Findings in the benches
      - Hides a failure
      - The bench prints what it measured, then fails on what it could not.
      - Timing bench unit tests
+   * - 16
+     - Under the kit's mismatch, the skew between release lines A and B and
+       the sample-phase spreads put interleaving spurs above the limit at tt.
+     - Misses a row
+     - None yet; on the pending list.
+     - *With its part* (the model)

@@ -83,9 +83,10 @@ symmetric selector, gave 3.48 ps and 1.10 dB, with odd K about 0.8 dB below
 even K. These figures hold at the
 bench's carrier phase. The controller accepts K = 0 to 27, but K = 27 gave no
 delayed copy at tt in an earlier run, because its release ran into the
-branch's next track. `make corners` has not been run. The spur bench waits
-for the model, as do the cancellation and model agreement rows, and the
-logic rows wait for the logic bench and flow.
+branch's next track. `make corners` has not been run. The spur row is
+missed on the transistors under mismatch (design notes, spurs under
+mismatch), and its bench waits for the model, as do the cancellation and
+model agreement rows. The logic rows wait for the logic bench and flow.
 
 ## Simulation cost
 
