@@ -310,8 +310,9 @@ Shorter timing chain
    The timing bench prints every figure that it measured and then fails if
    any code, fine step, guard margin or boundary error was not measured, at
    the trim found or at the reset trim; a failed ngspice run stops it at
-   once. The fine steps were measured in no sample of the last CI runs, so
-   until the release lines hold their pulses every timing sample fails.
+   once. In the fourth clean-clone CI run (2,012 s) no sample measured a fine
+   step, and every timing sample printed what it measured and then failed,
+   as every sample will until the release lines hold their pulses.
 
 Block notes
 -----------

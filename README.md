@@ -31,8 +31,11 @@ holds the phase generator
 with a rising-edge front end and the fine line's symmetric input selector.
 A second clean-clone CI run, on the commit that wrote these results, gave the
 same figures in 2,936 s, and a third, on a later commit that changed only how
-the timing bench reads its reset-trim run, in 3,093 s. Rows that miss, and every part not built yet, are listed with their reasons
-in `signoff/pending`.
+the timing bench reads its reset-trim run, in 3,093 s. A fourth, on the
+commit that states that the spur row is missed under mismatch, which holds
+the timing bench that fails on every figure it could not measure, gave the
+same figures in 2,012 s (34 minutes). Rows that miss, and every part not
+built yet, are listed with their reasons in `signoff/pending`.
 
 | Row (specification limit) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -61,10 +64,13 @@ the tone exists, and the whole bench stops with an error at both corners.
 The search ends on a rail (trim 0, CAL_FAIL) in every sample that finished,
 with CAL_DONE at 87.1 ns at tt, 87.8 and 87.9 ns in the second sample at
 ss_hot and ss_cold, and 86.7 ns at ff_cold. At trim 0 the release lines lose their pulses, and at the reset
-trim from F = 7 or 8 on, so the timing bench prints no fine step, no
+trim from F = 7 or 8 on, so the timing bench measures no fine step, no
 boundary error and no end guard margin, and many codes have a phase without
-a release. In the first mismatch sample at ss_hot and ss_cold the release
-side shows too few start markers, and that sample stops.
+a release. In the fourth CI run every timing sample printed what it measured
+and then exited with an error naming every figure it could not measure. In
+the first mismatch sample at ss_hot and ss_cold the release side shows too
+few start markers in the sweep at the trim found, and that sample stops
+there.
 At tt the release delays of the four phases at F = 0 (first sample, trim 0)
 lie within 10 ps of each other (1,992.2 to 2,001.9 ps). The reset bench now
 meets its row at tt, ss_hot and ff_cold. At ss_cold the branch sequencer's
@@ -113,23 +119,25 @@ machine, so that together they start no more runs than the cores and the
 memory hold (a whole-circuit run held 2.17 GiB in an earlier CI run), in the
 order they were asked for.
 
-| Bench, CPU seconds in the CI run | tt | ss_hot | ss_cold | ff_cold |
+| Bench, CPU seconds in the fourth CI run | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| whole (two runs) | 1,349 | 967 (stopped) | 1,195 (stopped) | 1,867 |
-| timing (each sample) | 1,442 and 1,371 | 728 (stopped) and 1,170 | 941 (stopped) and 1,194 | 1,771 and 1,717 |
-| reset deck | 73 | 78 | 72 | 83 |
-| noise deck | 1.1 | 1.1 | | |
-| detector deck (`make detector`) | 33 | | 37 | |
+| whole (two runs) | 920 | 680 (stopped) | 769 (stopped) | 1,264 |
+| timing (each sample, each ends with an error) | 1,050 and 1,041 | 842 (stopped) and 859 | 972 (stopped) and 969 | 1,248 and 1,259 |
+| reset deck | 54.5 | 53.2 | 54.1 | 70.2 |
+| noise deck | 0.8 | 0.8 | | |
+| detector deck (`make detector`) | 24.7 | | 24.1 | |
 
-The whole and timing benches together took about 262 CPU-minutes in this
-run, and the whole of CI 2,745 s of wall time. The previous clean-clone CI
-run took 5,602 s, with a timing sample at tt of 2,757 and 2,720 CPU-s. Most
-of that sample was the search, which ran a fixed 120 ns, and the sweep after
-it restarted the release side at six codes. The search now stops 3 ns after
-CAL_DONE rises and the reset-trim restarts run beside it (design notes,
-shorter timing chain). The whole bench at ss_hot and ss_cold and the first
-timing sample at those corners stop early, so a CI run with a working
-release line at ss will take longer.
+The whole and timing benches together took about 198 CPU-minutes in the
+fourth clean-clone CI run, and the whole of CI 2,012 s of wall time. In the
+first of the four runs, with the same figures, they took about 262
+CPU-minutes and CI 2,745 s; why the fourth took less CPU time was not examined.
+The clean-clone CI run before those four took 5,602 s, with a timing sample
+at tt of 2,757 and 2,720 CPU-s. Most of that sample was the search, which
+ran a fixed 120 ns, and the sweep after it restarted the release side at six
+codes. The search now stops 3 ns after CAL_DONE rises and the reset-trim
+restarts run beside it (design notes, shorter timing chain). The whole bench
+at ss_hot and ss_cold and the first timing sample at those corners stop
+early, so a CI run with a working release line at ss will take longer.
 
 ## Tools
 
