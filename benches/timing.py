@@ -18,7 +18,6 @@ at the reset trim. A failed ngspice run stops it at once.
 
 import os
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -107,9 +106,9 @@ def sweep_run(corner, folder, plan):
 def reset_trim_run(corner, misses):
     """Codes at the reset trim, in their own run beside the search.
 
-    A record without its start markers adds to `misses`, so the search and
-    the sweep after it still run and print before the bench fails. A failed
-    ngspice run raises.
+    A record without its start markers goes on the list `misses`, so the
+    search and the sweep after it still run and print before the bench
+    fails. A failed ngspice run raises.
     """
     plan = [(code, RESET_TRIM) for code in UNCALIBRATED_RUNS]
     path, text = sweep_deck(corner, corner.folder / "sweep_reset", plan)
@@ -118,7 +117,7 @@ def reset_trim_run(corner, misses):
     try:
         return code_timing(time, data, corner.vddd, plan)
     except common.BenchError as error:
-        misses.add(f"codes at trim {RESET_TRIM}: {error}")
+        misses.append(f"codes at trim {RESET_TRIM}: {error}")
         return {}
 
 
@@ -249,29 +248,17 @@ def fine_steps(folder, vddd):
 
 
 def lines_run(corner, trim, misses):
-    """Fine steps at `trim`, or None after adding to `misses`. A failed ngspice run raises."""
+    """Fine steps at `trim`, or None with the reason on the list `misses`. A failed ngspice run raises."""
     path, text = lines_deck(corner, corner.folder, trim)
     common.run_decks([(path, text)], common.SMALL_RUN_GB)
     try:
         return fine_steps(path.parent, corner.vddd)
     except edges.EdgeError as error:
-        misses.add(f"fine steps at trim {trim}: {error}")
+        misses.append(f"fine steps at trim {trim}: {error}")
         return None
 
 
 # REPORT
-
-class Misses:
-    """What the bench exists to print and could not measure; the bench fails on them at its end."""
-
-    def __init__(self):
-        self.items = []
-        self._lock = threading.Lock()
-
-    def add(self, text):
-        with self._lock:
-            self.items.append(text)
-
 
 def expected_codes(trim):
     """Every (code, trim) that the sweeps at the trim found and at the reset trim give."""
@@ -281,7 +268,7 @@ def expected_codes(trim):
 
 def report_missing_codes(results, trim, misses):
     for code, code_trim in sorted(expected_codes(trim) - set(results)):
-        misses.add(f"code {code} (K = {code >> 5}, F = {code & 31}) at trim {code_trim}")
+        misses.append(f"code {code} (K = {code >> 5}, F = {code & 31}) at trim {code_trim}")
 
 
 def report_phases(results, trim):
@@ -296,22 +283,22 @@ def report_guards(results, trim, misses):
     if (32 * K_SMALLEST, trim) in results:
         print(f"guard_start_ps = {results[32 * K_SMALLEST, trim][2][0] * 1e12:.1f}")
     else:
-        misses.add(f"guard_start_ps: code {32 * K_SMALLEST} at trim {trim} was not measured")
+        misses.append(f"guard_start_ps: code {32 * K_SMALLEST} at trim {trim} was not measured")
     if (32 * K_LARGEST + 31, trim) in results:
         margin = results[32 * K_LARGEST + 31, trim][2][1]
         if np.isnan(margin):
-            misses.add("guard_end_ps: a release end or the track after it is past the record")
+            misses.append("guard_end_ps: a release end or the track after it is past the record")
         else:
             print(f"guard_end_ps = {margin * 1e12:.1f}")
     else:
-        misses.add(f"guard_end_ps: code {32 * K_LARGEST + 31} at trim {trim} was not measured")
+        misses.append(f"guard_end_ps: code {32 * K_LARGEST + 31} at trim {trim} was not measured")
 
 
 def report_boundary(name, steps, results, trim, pairs, misses):
     """Largest step error over the fine carries and the coarse boundaries."""
     missing = [low for low, high in pairs if (low, trim) not in results or (high, trim) not in results]
     if steps is None or missing:
-        misses.add(f"{name}: " + ("the fine steps" if steps is None else f"codes {missing}")
+        misses.append(f"{name}: " + ("the fine steps" if steps is None else f"codes {missing}")
                    + " were not measured")
         return
     delays = {}
@@ -325,7 +312,7 @@ def report_boundary(name, steps, results, trim, pairs, misses):
 
 def report_step(name, steps, misses):
     if steps is None:
-        misses.add(f"{name}: the fine steps were not measured")
+        misses.append(f"{name}: the fine steps were not measured")
     else:
         print(f"{name} = {np.mean(steps) * 1e12:.3f}")
 
@@ -334,7 +321,8 @@ def main():
     trim_out = os.environ.get("BANLAG_TRIM_OUT")
     corner = common.Corner()
 
-    misses = Misses()
+    # What the bench exists to print and could not measure; it fails on these at its end
+    misses = []
 
     # The runs at the reset trim need no search, so they run beside it.
     with ThreadPoolExecutor(max_workers=3) as pool:
@@ -375,8 +363,8 @@ def main():
     report_boundary("boundary_error_ps", calibrated_steps, results, trim, boundary_pairs(), misses)
     report_boundary("boundary_error_uncal_ps", uncalibrated_steps, results, RESET_TRIM, boundary_pairs()[:1],
                     misses)
-    if misses.items:
-        common.fail("not measured: " + "; ".join(misses.items))
+    if misses:
+        common.fail("not measured: " + "; ".join(misses))
     print(f"cpu_s = {common.cpu_seconds():.0f}")
 
 

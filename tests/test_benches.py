@@ -112,10 +112,10 @@ def test_end_guard_past_the_record_is_not_printed_and_is_a_miss(capsys):
     data = gates(time, 1.5e-9, release_width=15e-9)
     data["start"] = pulse(time, 8.5e-9, 10e-9)
     results = timing.code_timing(time, data, VDDD, [(32 * 27 + 31, 64)])
-    misses = timing.Misses()
+    misses = []
     timing.report_guards(results, 64, misses)
     assert "guard_end_ps" not in capsys.readouterr().out
-    assert any(item.startswith("guard_end_ps: a release end") for item in misses.items)
+    assert any(item.startswith("guard_end_ps: a release end") for item in misses)
 
 
 def test_code_timing_needs_a_start_per_code():
@@ -129,17 +129,17 @@ def test_code_timing_needs_a_start_per_code():
 def test_boundary_report_takes_the_worst_of_fine_and_coarse(capsys):
     step = 250e-12 / 32
     results = {(159, 64): (1.0e-9,), (160, 64): (1.0e-9 + step + 4e-12,)}
-    misses = timing.Misses()
+    misses = []
     timing.report_boundary("error", [step, step - 6e-12], results, 64, [(159, 160)], misses)
     assert capsys.readouterr().out.strip() == "error = 6.000"
     timing.report_boundary("error", [step, step + 2e-12], results, 64, [(159, 160)], misses)
     assert capsys.readouterr().out.strip() == "error = 4.000"
-    assert misses.items == []
+    assert misses == []
     timing.report_boundary("error", None, results, 64, [(159, 160)], misses)
     assert capsys.readouterr().out == ""
-    assert misses.items == ["error: the fine steps were not measured"]
+    assert misses == ["error: the fine steps were not measured"]
     timing.report_boundary("error", [step], {(159, 64): (1.0e-9,)}, 64, [(159, 160)], misses)
-    assert misses.items[-1] == "error: codes [159] were not measured"
+    assert misses[-1] == "error: codes [159] were not measured"
 
 
 def test_restart_preset_follows_the_release_slot_formula():

@@ -142,9 +142,9 @@ def _reset_trim_record(tmp_path, monkeypatch, starts):
 
 def test_reset_trim_run_without_start_markers_is_a_miss(tmp_path, monkeypatch):
     corner = _reset_trim_record(tmp_path, monkeypatch, starts=1)
-    misses = timing.Misses()
+    misses = []
     assert timing.reset_trim_run(corner, misses) == {}
-    assert misses.items == ["codes at trim 64: 1 start markers for 2 restarts"]
+    assert misses == ["codes at trim 64: 1 start markers for 2 restarts"]
 
 
 def test_reset_trim_run_stops_the_sample_when_ngspice_fails(tmp_path, monkeypatch):
@@ -154,4 +154,4 @@ def test_reset_trim_run_stops_the_sample_when_ngspice_fails(tmp_path, monkeypatc
         raise common.BenchError("ngspice failed")
     monkeypatch.setattr(common, "run_decks", failed)
     with pytest.raises(common.BenchError, match="ngspice failed"):
-        timing.reset_trim_run(corner, timing.Misses())
+        timing.reset_trim_run(corner, [])
