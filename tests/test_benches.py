@@ -6,15 +6,10 @@ import numpy as np
 import pytest
 
 from benches import common, timing, whole
+from records import pulse
 
 STEP = 2e-12
 VDDD = 1.8
-
-
-def pulse(time, start, width, edge=30e-12):
-    rise = np.clip((time - start) / edge, 0, 1)
-    fall = np.clip((time - start - width) / edge, 0, 1)
-    return VDDD * (rise - fall)
 
 
 def test_code_windows_follow_start_and_hold_toggles():

@@ -2,15 +2,10 @@ import numpy as np
 import pytest
 
 from measure import edges
+from records import clock_and_line, pulse
 
 STEP = 1e-12
 LEVEL = 0.9
-
-
-def pulse(time, start, width, vdd=1.8, edge=30e-12):
-    rise = np.clip((time - start) / edge, 0, 1)
-    fall = np.clip((time - start - width) / edge, 0, 1)
-    return vdd * (rise - fall)
 
 
 @pytest.fixture
@@ -97,17 +92,6 @@ def test_boundary_error_sees_a_doubled_step():
 def test_boundary_error_needs_neighbours():
     with pytest.raises(edges.EdgeError):
         edges.boundary_error({0: 0.0, 2: 1e-11})
-
-
-def clock_and_line(time, offsets, hold, first, period=500e-12):
-    """A clock and a line output whose edges sit `offsets[i]` after the clock in hold i."""
-    clock = sum(pulse(time, k * period, period / 2) for k in range(int(time[-1] / period) + 1))
-    line = np.zeros_like(time)
-    for index, offset in enumerate(offsets):
-        start = first + index * hold
-        for k in range(int(hold / period)):
-            line += pulse(time, start + k * period + offset, 100e-12)
-    return clock, line
 
 
 @pytest.mark.parametrize("offsets, steps", [

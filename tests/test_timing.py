@@ -11,21 +11,14 @@ import pytest
 
 from benches import common, search, timing
 from measure import edges, waves
+from records import clock_and_line, pulse
 
 VDDD = 1.8
 STEP = 5e-12
-EDGE = 30e-12
 CYCLE = 8e-9
 LATENCY = 1.1e-9
 TRIM_FOUND = 37
 LINE_T0 = 1.1e-9
-LINE_PERIOD = 500e-12
-
-
-def ramp_pulse(time, start, width):
-    rise = np.clip((time - start) / EDGE, 0, 1)
-    fall = np.clip((time - start - width) / EDGE, 0, 1)
-    return VDDD * (rise - fall)
 
 
 def sweep_record(plan, starts=None):
@@ -42,32 +35,27 @@ def sweep_record(plan, starts=None):
     cycles = int(stop / CYCLE) + 1
     for branch in range(32):
         slot = branch * edges.SLOT
-        data[f"s{branch}"] = sum(ramp_pulse(time, cycle * CYCLE + slot, 220e-12) for cycle in range(cycles))
+        data[f"s{branch}"] = sum(pulse(time, cycle * CYCLE + slot, 220e-12) for cycle in range(cycles))
         release = np.zeros_like(time)
         for index, (code, _) in enumerate(plan):
             begin = timing.FIRST_RESTART + index * timing.RESTART_INTERVAL
             delay = edges.nominal_delay(code) + LATENCY
             for cycle in range(-1, cycles):
-                rise = cycle * CYCLE + slot + 220e-12 + EDGE / 2 + delay - EDGE / 2
+                # Alike ramps: the release crossing sits `delay` after the sampling crossing
+                rise = cycle * CYCLE + slot + 220e-12 + delay
                 if begin <= rise < begin + timing.RESTART_INTERVAL - 1e-9:
-                    release += ramp_pulse(time, rise, 250e-12)
+                    release += pulse(time, rise, 250e-12)
         data[f"r{branch}"] = release
-    data["start"] = sum(ramp_pulse(time, timing.FIRST_RESTART + index * timing.RESTART_INTERVAL + 0.5e-9, 1e-9)
+    data["start"] = sum(pulse(time, timing.FIRST_RESTART + index * timing.RESTART_INTERVAL + 0.5e-9, 1e-9)
                         for index in range(starts))
     return time, data
 
 
 def lines_record(measurable=True):
     """A 2 GHz clock and lines A and B that move one fine step a code, or lines that never toggle."""
-    holds = timing.fine_holds()
-    time = np.arange(0, holds[-1][1], STEP)
-    phase = np.mod(time, LINE_PERIOD)
-    clock = VDDD * (np.clip(phase / EDGE, 0, 1) - np.clip((phase - LINE_PERIOD / 2) / EDGE, 0, 1))
-    offset = np.zeros_like(time)
-    for (start, stop), fine in zip(holds, timing.FINE_CODES):
-        offset[(time >= start) & (time < stop)] = LINE_T0 + fine * edges.FINE_STEP
-    phase = np.mod(time - offset, LINE_PERIOD)
-    line = VDDD * (np.clip(phase / EDGE, 0, 1) - np.clip((phase - LINE_PERIOD / 2) / EDGE, 0, 1))
+    time = np.arange(0, timing.fine_holds()[-1][1], STEP)
+    offsets = [LINE_T0 + fine * edges.FINE_STEP for fine in timing.FINE_CODES]
+    clock, line = clock_and_line(time, offsets, timing.FINE_HOLD, timing.FINE_FIRST)
     if not measurable:
         line = np.zeros_like(time)
     return time, {"ck": clock, "line_a": line, "line_b": line.copy()}
