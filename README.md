@@ -36,7 +36,8 @@ commit that states that the spur row is missed under mismatch, which holds
 the timing bench that fails on every figure it could not measure, gave the
 same figures in 2,012 s (34 minutes), and a fifth, on a later commit
 that makes the timing bench's list of figures not measured a plain list, in
-2,027 s. Rows that miss, and every part not built yet, are listed with their
+2,027 s, and a sixth, on the commit that shares the tests' waveform helpers,
+in 1,929 s. Rows that miss, and every part not built yet, are listed with their
 reasons in `signoff/pending`.
 
 | Row (specification limit) | tt | ss_hot | ss_cold | ff_cold |
